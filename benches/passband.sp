@@ -1,0 +1,32 @@
+* passband.sp    Pass band of the channel at the nominal VMOSR
+.include cells/annec_channel.spice
+.include benches/include/annec_bench.spice
+.include benches/include/annec_static.spice
+
+xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
++ annec_bench gain={gain}
+
+.control
+set num_threads=1
+op
+.include benches/include/opcheck.ngs
+if $opfailed = 0
+  alter vsig acmag=1
+  ac dec 20 10m 1meg
+  let gain_db = db(v(outp,outn)/v(sige,bath))
+  meas ac mid_db find gain_db at=1k
+  let edge_db = mid_db - 3
+  let low_hz = 0
+  let high_hz = 0
+  meas ac low_hz when gain_db=$&edge_db rise=1
+  meas ac high_hz when gain_db=$&edge_db fall=last
+  if low_hz > 0 & high_hz > 0
+    echo "mid_db = $&mid_db"
+    echo "low_hz = $&low_hz"
+    echo "high_hz = $&high_hz"
+  else
+    echo "passband: a band edge was not found"
+  end
+end
+.endc
+.end
