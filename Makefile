@@ -47,6 +47,7 @@ test: unit pending signoff
 # Demonstration and datasheet
 # ----------------------------------------------------------------------
 demo: rtl
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim $(CONFIG) spikes --corner tt
 	$(PYTHON) tools/plot_spikes.py build/signoff/annec.sim.spikes/spec/spikes/tt/spikes.txt doc/plots/spikes.png
 

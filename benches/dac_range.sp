@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_static.spice
+.include benches/include/latch_hold.spice
 .param vmosr_level = 0
 .param half_level  = 1
 
@@ -35,9 +36,9 @@ if $opfailed = 0
   let half_range_v = (high_v - op2.low_v)/2
   let raw_to_range = op1.raw_v/half_range_v
   let raw_mv = 1e3*op1.raw_v
-  let half_range_mv = 1e3*half_range_v
-  echo "raw_mv = $&raw_mv"
-  echo "half_range_mv = $&half_range_mv"
+  let half_range_out_mv = 1e3*half_range_v
+  echo "raw_out_mv = $&raw_mv"
+  echo "half_range_out_mv = $&half_range_out_mv"
   echo "raw_to_range = $&raw_to_range"
 end
 .endc

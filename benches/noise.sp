@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_static.spice
+.include benches/include/latch_hold.spice
 .options sparse
 
 xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
@@ -15,10 +16,10 @@ if $opfailed = 0
   * action potential band
   noise v(outp,outn) vsig dec 40 300 10k
   let ap_uv = 1e6*inoise_total
+  echo "ap_uv = $&ap_uv"
   * local field potential band
   noise v(outp,outn) vsig dec 40 1 300
   let lfp_uv = 1e6*inoise_total
-  echo "ap_uv = $&ap_uv"
   echo "lfp_uv = $&lfp_uv"
 end
 .endc

@@ -11,7 +11,7 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 .control
 set num_threads=1
 op
-.include benches/include/opcheck.ngs
+.include benches/include/lnacheck.ngs
 if $opfailed = 0
   tran 100n 60u 0 200n
   set latch_at = 5u

@@ -37,7 +37,7 @@ if $opfailed = 0
   .include benches/include/latchcheck.ngs
   let done_s = 1
   meas tran done_s when v(done)=0.9 rise=1
-  if done_s > 380u
+  if done_s > v(releaseat)[0]
     echo "spikes: the search was not done before the release"
     set opfailed = 1
   end

@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_static.spice
+.include benches/include/latch_hold.spice
 .param vmosr_level = 0
 
 xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
@@ -64,7 +65,7 @@ set cm_bp = xh.xdut.xlna.outp_sense_brk
 set cm_bn = xh.xdut.xlna.outn_sense_brk
 
 op
-.include benches/include/lnacheck.ngs
+.include benches/include/opcheck.ngs
 let nominal_v = v(nominal)
 set nominal_text = $&nominal_v
 set lna_worst = 180

@@ -10,7 +10,7 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 set num_threads=1
 set fourgridsize=1024
 op
-.include benches/include/opcheck.ngs
+.include benches/include/lnacheck.ngs
 if $opfailed = 0
   * input level for 1 Vpp at the output, from the small-signal gain
   alter vsig acmag=1

@@ -6,7 +6,65 @@ Each failure met while the channel was designed is kept here with its
 cause and its fix. Block-level failures were found on scratch benches of
 the block alone, channel-level ones on the sign-off benches.
 
-1. VGA
+1. LNA
+================================================================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - IB pin at 0.68 V at tt and near 0.5 V at slow_cold.
+     - A pfet_01v8 mirror needs too much source-gate voltage at 1 uA.
+     - Mirror in pfet_01v8_lvt (IB at 1.09 V to 1.56 V over corners).
+   * - No operating point at ss.
+     - nfet_01v8 at w = 0.42, l = 20 falls outside the kit's model bins
+       at ss.
+     - w = 0.5.
+   * - Output common mode 50 mV to 115 mV off VCM.
+     - Mirror ratios taken across width bins were off by up to 19%.
+     - Same-bin unit devices, shared between the core and the replica.
+   * - Load stack in triode.
+     - The NMOS cascode gate sat too low.
+     - A fourth device in the cascode-bias stack and twice the load width.
+   * - CMFB loop with 10 degrees of margin.
+     - The large load gates on the sense node met a 1.8 MHz crossover.
+     - Wider triode sense devices (loop under 100 kHz) and the output RC
+       load per side instead of differential.
+   * - Common-mode error spread from -16 mV to +36 mV over corners.
+     - Channel-length modulation differed between the tail and the
+       replica source.
+     - A copy of the input device in the replica, l = 4 mirrors, tail
+       width trimmed.
+   * - A false 44 nA through a well diode.
+     - A kit diode with its anode on a floating node conducts through its
+       series resistance model in ngspice.
+     - Every kit diode has its anode at VSS, and the junctions that return
+       the well leakage are pfet drains.
+   * - The lower band edge far above 1 Hz at fast_hot.
+     - The deep n-well junction model leaks about 1.4 pA a well at 70 C.
+     - The n-well junction model (parasitic pd2nw) for the wells.
+   * - OTA gates 0.68 V low at slow_cold with VMOSR at its nominal value.
+     - Well leakage and gmin across the well junctions flowed into the
+       OTA gate through the off chain.
+     - Chain turned so that no well sits on the OTA gate, and an off pfet
+       drain in the VDD well on every pseudo-resistor well.
+   * - About 10 degrees of LNA margin on the VMOSR ramp.
+     - The turned-on pseudo-resistor puts a pole near the OTA crossover.
+     - 0.86 MOhm in series with each 3.3 pF output capacitor, a zero
+       near 60 kHz (75 degrees at tt).
+   * - No operating point at slow_cold, and OTA inputs tens of mV off
+       the output common mode at tt, with VMOSR at 1.5 V.
+     - The off chain conducts no more than gmin (1e-15 S) across its
+       junctions, so the inputs have no DC definition. Chain resistance
+       moves by four decades between slow_cold and fast_hot at a fixed
+       VMOSR.
+     - Open. The nominal VMOSR is 1.1 V, which meets tt (inputs 1.5 mV
+       off, lower edge 0.14 Hz). A gate bias that tracks threshold and
+       temperature is needed for the other corners.
+
+2. VGA
 ================================================================
 
 .. list-table::
@@ -36,7 +94,7 @@ the block alone, channel-level ones on the sign-off benches.
      - An nfet-only transmission gate at mid-rail is nearly off at 0 C.
      - A pfet_01v8_lvt in parallel (20 kOhm).
 
-2. Comparator and bias
+3. Comparator and bias
 ================================================================
 
 .. list-table::
@@ -56,7 +114,7 @@ the block alone, channel-level ones on the sign-off benches.
      - W/L = 4/4 (6.5 nA/V), with a longer lower device that also halves
        the current mismatch.
 
-3. Logic and benches
+4. Logic and benches
 ================================================================
 
 .. list-table::
@@ -78,3 +136,33 @@ the block alone, channel-level ones on the sign-off benches.
        instance multiplier m does not set, so m = 32 drew one unit-sized
        deviation for 32 units.
      - Every multiplied device is written as separate instances.
+   * - Every small-signal bench ran at gain code 0.
+     - The gain pins were driven by pulse sources, whose value at the
+       operating point is their initial 0 V.
+     - DC sources on the gain pins.
+   * - The comparator latch sat at mid-rail in every small-signal bench.
+     - gmin stepping, which the LNA needs, drops every nodeset, and the
+       NAND latch has a valid symmetric operating point.
+     - Small-signal benches hold OUTB at VDD, the state a CKC pulse
+       leaves, in which the source carries no current.
+   * - Figures vanished after a transient with an op-check flag.
+     - The flag was a vector of the op plot, which the transient plot
+       does not see.
+     - The flag is a control variable.
+   * - Loop margins of 440 degrees and more.
+     - The unwrapped phase jumped by 360 degrees across a sharp notch of
+       the LNA loop gain.
+     - The smaller of the unwrapped margin and the margin of the phase
+       wrapped at the crossing counts.
+   * - Long-term offset drift of up to 560 mV at the output.
+     - The unequal well leakage was modelled as an extra diode, and gmin
+       across that diode alone (0.9 fA) is about thirty times the real
+       well leakage at 27 C.
+     - The extra leakage is a tenth of the kit junctions' own current,
+       with their gmin current taken out (20 mV on the same sample).
+   * - Offset after calibration of up to 60 mV on the schematic at tt.
+     - The output moves by up to 55 mV when VMOSR is released, while the
+       residual of the search itself stays within 10 mV. Ramps of 20 us,
+       100 us and 400 us gave -59 mV, -54 mV and -51 mV on the worst
+       sample, so the ramp rate does not set it.
+     - Open, listed with offset_trim.

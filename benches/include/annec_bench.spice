@@ -43,9 +43,9 @@ Cibias    IBIAS VSS    1p
 .param bit2 = {floor(gain/4)}
 .param bit1 = {floor(gain/2) - 2*floor(gain/4)}
 .param bit0 = {gain - 2*floor(gain/2)}
-Vgain2    GS2   VSS    PULSE(0 {bit2*vdd} 0 1n 1n 1 2)
-Vgain1    GS1   VSS    PULSE(0 {bit1*vdd} 0 1n 1n 1 2)
-Vgain0    GS0   VSS    PULSE(0 {bit0*vdd} 0 1n 1n 1 2)
+Vgain2    GS2   VSS    {bit2*vdd}
+Vgain1    GS1   VSS    {bit1*vdd}
+Vgain0    GS0   VSS    {bit0*vdd}
 Rgain2    GS2   GAIN2  1k
 Rgain1    GS1   GAIN1  1k
 Rgain0    GS0   GAIN0  1k

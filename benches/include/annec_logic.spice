@@ -6,12 +6,15 @@
 * broken into microsecond steps. Timing below is for SETTLE = 30 and
 * GAP = 10: the search takes about 320 cycles at 1 MHz.
 .param clock_on   = 8u
-.param clock_off  = 360u
+.param clock_off  = 330u
 .param reset_on   = 1u
 .param reset_off  = 5u
 .param start_at   = 10u
-.param release_at = 380u
+.param release_at = 330u
 .param ckc_at     = 2u
+
+* the release time, as a node that the control sections can read
+Vreleaseat releaseat 0  {release_at}
 
 * ----------------------------------------------------------------------
 * Supply, electrode signal and VMOSR

@@ -28,7 +28,3 @@ Vdt0      dt0   0      {vdd*(trim_code           - 2*floor(trim_code/2))}
 Vdhalf    dhalf 0      {vdd*half_level}
 * one CKC pulse for transient decks, after which the latch is checked
 Vdckc     dckc  0      PULSE(0 {vdd} {ckc_at} 1n 1n 1u 1)
-
-* A small-signal run can't follow a CKC pulse, so the latch is started
-* on one side, where a pulse would leave it, and checked after the op.
-.nodeset v(xh.cmp)=0 v(xh.xdut.xcmp.outb)=1.8

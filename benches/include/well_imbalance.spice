@@ -1,7 +1,10 @@
 * ----------------------------------------------------------------------
 * well_imbalance.spice    Unequal pseudo-resistor well leakage
 * ----------------------------------------------------------------------
-* One P-side pseudo-resistor well of the LNA gets a tenth more junction
-* area than its N-side twin, as the same kit diode in parallel. Its extra
-* leakage flows only while VMOSR holds the devices off.
-Xwell_extra 0 xh.xdut.xlna.pr_p1 sky130_fd_pr__model__parasitic__diode_pd2nw area=0.286 perim=0.7
+* Each P-side pseudo-resistor well of the LNA leaks a tenth more than its
+* N-side twin. The extra current is set by well_imbalance.ngs from the
+* kit junctions' own leakage. A second diode instance would not do,
+* because gmin across it alone is far larger than that tenth.
+Iwell_p1  xh.xdut.xlna.pr_p1 0 dc 0
+Iwell_p2  xh.xdut.xlna.pr_p2 0 dc 0
+Iwell_p3  xh.xdut.xlna.pr_p3 0 dc 0

@@ -1,0 +1,196 @@
+================================================================
+Annec recording channel
+================================================================
+
+1. Description
+================================================================
+
+Annec is one recording channel of a CMOS microelectrode array for
+cultured neurons, built on the 1.8 V devices of SKY130. A
+capacitive-feedback LNA of 40 dB is AC-coupled to a Pt electrode and
+drives a DC-coupled VGA of 0 dB to 30 dB in 6 dB steps. The VGA is a
+two-stage differential-difference amplifier whose third input pair is
+driven by a 6-bit current DAC, so that the channel offset is cancelled at
+the VGA input rather than by a second AC coupling. A StrongARM comparator
+on the output and the binary search annec_cal set the DAC at maximum
+gain. One bench current biases every block through a cascode mirror.
+
+The channel runs at 1.71 V to 1.89 V and 0 C to 70 C. Its output drives
+the 1 pF sampling capacitors of a column ADC.
+
+2. Pins
+================================================================
+
+The pins of annec_channel are listed below. Digital inputs swing between
+VSS and VDD.
+
+=================  =========  ===================================================
+Pin                Direction  Function
+=================  =========  ===================================================
+VDD, VSS           supply     1.71 V to 1.89 V
+ELP, ELN           input      recording electrode and reference electrode
+OUTP, OUTN         output     differential output, common mode at VCM
+VCM                input      common-mode reference, 0.9 V
+IBIAS              input      1 uA into the pin
+VMOSR              input      pseudo-resistor gate, 1.1 V while recording, VSS for reset
+GAIN2..GAIN0       input      codes 0 to 5 give 0 dB to 30 dB, codes 6 and 7 give 30 dB
+TRIM5..TRIM0       input      DAC code, offset binary
+HALF               input      adds half a DAC step while the search runs
+CKC                input      comparator clock, high evaluates
+CMP                output     comparator decision, held until the next evaluation
+=================  =========  ===================================================
+
+The calibration logic annec_cal has the ports below. It runs from a
+1 MHz clock.
+
+=========  =========  ===================================================
+Port       Direction  Function
+=========  =========  ===================================================
+clk        input      logic clock
+rst_n      input      asynchronous reset, active low
+start      input      starts a search when sampled high while idle
+cmp        input      comparator decision
+trim[5:0]  output     DAC code, 100000 after reset
+half       output     high while searching
+ckc        output     one-cycle comparator clock for each decision
+done       output     high once a search has ended
+=========  =========  ===================================================
+
+3. Operation
+================================================================
+
+3.1 Recording
+----------------------------------------------------------------
+
+While recording, VMOSR sits at its nominal value, CKC and HALF are low
+and TRIM holds the code of the last search. The channel gain is the LNA's
+40 dB from the electrode plus the VGA gain of the GAIN code. A gain change
+moves only the VGA feedback tap and keeps the trim, because the trim
+cancels the offset at the VGA input.
+
+3.2 Calibration
+----------------------------------------------------------------
+
+Calibration runs at maximum gain with VMOSR at VSS, where the turned-on
+pseudo-resistors make the LNA a follower that already holds its
+recording offset. On start, annec_cal sets the code to 100000 and HALF
+high, then decides one bit a step from the MSB. Each step waits SETTLE
+clock cycles (30), then takes three comparator decisions GAP cycles (10)
+apart and keeps their majority. A decision of 1 (positive output) clears
+the bit under test. The search takes 317 cycles. HALF then falls and
+VMOSR is ramped to its nominal value over 20 us.
+
+3.3 Reset
+----------------------------------------------------------------
+
+Holding VMOSR at VSS resets the LNA inputs to the output common mode,
+which also clears the charge of a stimulus pulse. It is released by the
+same ramp.
+
+4. Characteristics
+================================================================
+
+CHARACTERISTICS
+
+5. Blocks
+================================================================
+
+5.1 LNA
+----------------------------------------------------------------
+
+The OTA is a telescopic cascode with a pfet_01v8_lvt input pair of
+400 um2 a device (w = 100, l = 4) at about 4 uA each, lvt PMOS cascodes,
+NMOS cascodes and NMOS loads of three 20 um gates in series. A triode
+CMFB holds the output common mode at VCM against a one-sixteenth replica.
+Cs is 10 pF and Cf is 90.6 fF of MIM on each side, which makes up the
+electrode's divider (98 pF against 10.5 pF), so that the gain from the
+electrode is 40 dB at tt. Each output carries 3.3 pF of MIM in series with
+0.86 MOhm of res_high_po, which sets the upper band edge and a zero near
+60 kHz that holds the loop margin while VMOSR ramps.
+
+Each Cf is shunted by four pfet_01v8_lvt (w = 0.42, l = 1) in series, each
+in its own n-well tied to its own source. Every well carries the kit's
+n-well junction to the substrate with its drawn area, and an off pfet
+drain in the VDD well that returns the well leakage.
+
+5.2 VGA
+----------------------------------------------------------------
+
+The first stage is a folded cascode summing three NMOS pairs: port 1
+from the LNA and port 2 from the ladder taps (w = 8, l = 2, 1 uA a
+device), and port 3 from the DAC (w = 1.2, l = 8, gm/Id near 9, 0.3 of
+the port 1 transconductance). The second stage is a 5 uA common-source
+stage a side with 2.2 pF Miller capacitors and 14 kOhm nulling resistors.
+A ladder of 64 res_high_po units of 10.1 kOhm runs from OUTP to OUTN, and
+transmission gates select the taps 32, 16, 8, 4, 2 or 1 units from the
+centre through a decoder of transistors. The CMFB amplifier compares the
+ladder centre with VCM and drives the first-stage sinks, so that one
+common-mode loop runs through both stages. A 0.25 pF MIM from each
+output to the ladder centre holds the common-mode margin at high gain.
+
+The linear output range, where THD reaches -40 dB, was measured at tt on
+the VGA alone: about 0.5 Vpp differential at code 0, between 0.5 and
+1 Vpp at code 1, and above 1 Vpp from code 2 upwards.
+
+5.3 DAC
+----------------------------------------------------------------
+
+Sixty-three unit sources of pfet_01v8_lvt (w = 1, l = 20) under
+self-cascodes of w = 1, l = 1 are grouped as binary bits and steered by
+TRIM to one of two 30 kOhm res_high_po loads returning to VCM. A 64th
+unit is steered to the N load while HALF is high. The unit current is
+47.6 nA, one twenty-first of the 1 uA bias. The half range referred to
+port 1 is 27.7 mV at tt.
+
+5.4 Comparator
+----------------------------------------------------------------
+
+A StrongARM with an nfet_01v8 input pair of 8 um2 a device (w = 4,
+l = 2), PMOS reset devices and a NAND SR latch behind a pair of inverters
+on each side. It draws only leakage while CKC is low.
+
+5.5 Bias
+----------------------------------------------------------------
+
+Self-cascode NMOS stacks (w = 4, l = 4 over w = 2, l = 16) with their
+gates on IBIAS sink 1 uA from each of the LNA, VGA and DAC. Each block
+makes its own bias voltages from that current. Nothing in the channel is
+self-biased.
+
+6. Verification
+================================================================
+
+Every row of the specification has one ngspice deck under benches/, run
+by the sign-off tool at tt, slow_cold and fast_hot. Each deck drives the
+channel through the bench model: a 25 um Pt electrode with 98 pF of
+double layer, 10 GOhm of charge transfer, 14 kOhm of spreading resistance
+and a 0.2 V half-cell offset, a 1 kOhm reference electrode holding the
+bath at VCM, 0.5 pF of routing on each input, 1 pF on each output, and
+bench sources behind their own impedance. The electrode resistors are
+silent, so noise figures exclude the electrode. TRIM, HALF and CKC are
+driven through sky130_fd_sc_hd__buf_2 cells, and CMP is read through one.
+Every bench sets gmin to 1e-15 S.
+
+Each bench checks its operating point and prints no figure when the LNA
+inputs are more than 5 mV off the LNA output common mode or the
+comparator latch sits between 20% and 80% of VDD. Transient benches
+pulse CKC once at 2 us and check the latch afterwards. Small-signal
+benches cannot take a pulse, so they hold the latch in the state that a
+pulse leaves.
+
+The calibration, function and spike benches run annec_cal in Verilator
+through d_cosim. They start from the operating point with VMOSR at VSS,
+run the logic clock only during the search, and release VMOSR at 330 us.
+The offset after calibration is the larger of the residual measured
+50 us after the release and that residual plus the long-term drift,
+which is the difference between operating points at VSS and at the
+nominal VMOSR with the P-side wells leaking a tenth more than the
+N-side ones.
+
+The four phase margins come from Middlebrook's double injection. The
+stability bench is run by tools/loopbreak.py, which moves the gates of
+the loop's input devices onto new nets in a copy of the sign-off
+netlist, so that the deck can join them again through its injection
+sources. The differential and common-mode loops are opened in the same
+two AC runs and told apart by symmetry. The LNA margins are the worst
+over VMOSR at VSS, 0.45, 0.6 and 1 times its nominal value.
