@@ -90,7 +90,58 @@ same ramp.
 4. Characteristics
 ================================================================
 
-CHARACTERISTICS
+The figures below come from the sign-off run of commit 5ad9f00
+(`signoff run signoff/annec.toml`, 2026-12-20), on the schematic with
+estimated wire loads. No block is drawn yet. Mismatch rows take 10 fixed
+seeds (25 for the comparator). A dash means that the corner's operating
+point check failed, so the bench printed no figure.
+
+========================  ============  ============  ============  ============
+Row                       Limit         tt            slow_cold     fast_hot
+========================  ============  ============  ============  ============
+Noise, 300 Hz to 10 kHz   <= 5 uVrms    3.55          \-            4.10
+Noise, 1 Hz to 300 Hz     <= 10 uVrms   1.92          \-            10.6
+THD, 1 Vpp, 30 dB         <= -40 dB     -67.2         \-            -59.0
+Lower band edge           <= 1 Hz       0.14          \-            56.7
+Upper band edge           >= 10 kHz     14600         \-            16250
+Gain steps                6 +/- 0.5 dB  6.011..6.020  6.010..6.020  6.011..6.020
+LNA margin                >= 60 deg     75.4          \-            70.0
+LNA CMFB margin           >= 60 deg     101.1         \-            92.4
+VGA margin                >= 60 deg     85.2          87.7          82.7
+VGA CMFB margin           >= 60 deg     74.3          73.0          71.6
+Start-up                  <= 100 us     5.5           1.4..22.5     22.5
+Offset after calibration  <= 30 mV      156.9         4017          83.0
+Offset before trim        printed       448.1         436.7         441.8
+DAC range, sigma          <= 0.25       0.18..0.21    0.18..0.21    0.21
+Comparator offset, sigma  <= 3 mV       1.58          1.47          1.91
+CMRR at 1 kHz             >= 60 dB      44.0          not           run
+Power                     <= 100 uW     67.3          not           run
+Spike train gain error    +/- 1 dB      +0.03         not           run
+Function gain error       +/- 1 dB      +0.06         -0.06         -1.38
+========================  ============  ============  ============  ============
+
+The gain steps, start-up and the DAC range are given as the span over
+their runs. CMRR, power and the spike train are specified at tt only.
+The margins of the LNA are the worst over VMOSR at VSS, along the
+release ramp and at the nominal value.
+
+The rows that miss, and the reasons, are listed in signoff/pending. They
+share one cause. At a fixed VMOSR the conduction of the off
+pseudo-resistors moves by about four decades between slow_cold and
+fast_hot. At 1.1 V it holds the LNA inputs within 1.5 mV of the output
+common mode at tt, but at slow_cold the chain conducts no more than the
+simulator's gmin across its junctions and the inputs drift off, while at
+fast_hot it conducts enough to raise the lower band edge to 57 Hz.
+
+The offset after calibration misses for two further reasons. The output
+moves by up to 62 mV when VMOSR is released, whatever the ramp rate,
+while the search itself leaves at most 10 mV. The long-term drift at
+the nominal VMOSR, with the P-side wells leaking a tenth more, adds up to
+129 mV at tt.
+
+The measured current at tt is 37.4 uA from VDD with the bias current
+included. Block currents from block benches at tt are 9.8 uA for the LNA,
+22.7 uA for the VGA and 4.05 uA for the DAC, each with its 1 uA of bias.
 
 5. Blocks
 ================================================================

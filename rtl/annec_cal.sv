@@ -19,7 +19,7 @@ module annec_cal #(
     localparam int LONGEST = (SETTLE > GAP) ? SETTLE : GAP;
     localparam int WIDTH   = $clog2(LONGEST + 1);
 
-    typedef enum logic [1:0] {IDLE, SETTLING, STROBE, SPACING} state_t;
+    typedef enum logic [1:0] {IDLE, WAITING, STROBE} state_t;
 
     state_t             state;
     logic [2:0]         bit_index;
@@ -48,7 +48,7 @@ module annec_cal #(
                 // Wait for start
                 IDLE: begin
                     if (start) begin
-                        state     <= SETTLING;
+                        state     <= WAITING;
                         trim      <= 6'b100000;
                         half      <= 1'b1;
                         done      <= 1'b0;
@@ -59,9 +59,10 @@ module annec_cal #(
                     end
                 end
 
-                // Channel settles on the new code
-                SETTLING: begin
-                    if (count == WIDTH'(SETTLE - 1)) begin
+                // The first strobe of a bit waits SETTLE cycles for the
+                // channel, and the next ones start GAP cycles apart.
+                WAITING: begin
+                    if (count == ((decisions == 2'd0) ? WIDTH'(SETTLE - 1) : WIDTH'(GAP - 1))) begin
                         state <= STROBE;
                         ckc   <= 1'b1;
                     end else begin
@@ -84,25 +85,15 @@ module annec_cal #(
                             half  <= 1'b0;
                             done  <= 1'b1;
                         end else begin
-                            state                  <= SETTLING;
+                            state                  <= WAITING;
                             bit_index              <= bit_index - 1'b1;
                             trim[bit_index - 1'b1] <= 1'b1;
                         end
                     end else begin
-                        state     <= SPACING;
+                        state     <= WAITING;
                         decisions <= decisions + 1'b1;
                         votes     <= votes + {1'b0, cmp};
                         count     <= WIDTH'(1);
-                    end
-                end
-
-                // Strobes start exactly GAP cycles apart
-                SPACING: begin
-                    if (count == WIDTH'(GAP - 1)) begin
-                        state <= STROBE;
-                        ckc   <= 1'b1;
-                    end else begin
-                        count <= count + 1'b1;
                     end
                 end
 

@@ -30,7 +30,7 @@ def main(argv):
     bottom.plot(time_ms, output_mv, color="tab:red", linewidth=0.8)
     bottom.set_ylabel("OUTP - OUTN (mV)")
     bottom.set_xlabel("time (ms)")
-    top.set_title("Spike train at 70 dB after calibration, tt, schematic")
+    top.set_title("Spike train at 70 dB after calibration\n(make demo: spikes bench at tt, schematic)", fontsize=10)
     for axis in (top, bottom):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
