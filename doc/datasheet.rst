@@ -232,8 +232,9 @@ pulse leaves.
 The calibration, function and spike benches run annec_cal in Verilator
 through d_cosim. They start from the operating point with VMOSR at VSS,
 run the logic clock only during the search, and release VMOSR at 330 us.
-The offset after calibration is the larger of the residual measured
-50 us after the release and that residual plus the long-term drift,
+The offset after calibration is the larger of the residual, averaged
+from 30 us to 50 us after the end of the release ramp, and that residual
+plus the long-term drift,
 which is the difference between operating points at VSS and at the
 nominal VMOSR with the P-side wells leaking a tenth more than the
 N-side ones.

@@ -117,11 +117,7 @@ def main(argv):
     except (BreakError, KeyError) as error:
         print(f"loopbreak: {error}", file=sys.stderr)
         return 2
-    params = {}
-    for key, value in os.environ.items():
-        match = re.fullmatch(r"SIGNOFF_([A-Z0-9]+)", key)
-        if match and match.group(1) == "GAIN":
-            params["gain"] = value
+    params = {"gain": os.environ["SIGNOFF_GAIN"]} if "SIGNOFF_GAIN" in os.environ else {}
     try:
         stdout, stderr = run(argv[1], breaks, rundir, header, netlist, params)
     except (BreakError, OSError) as error:
@@ -138,7 +134,7 @@ def main(argv):
     if not figures:
         print("loopbreak: the deck printed no figure", file=sys.stderr)
         return 1
-    print("\n".join(line.strip() for line in figures))
+    print("\n".join(figures))
     return 0
 
 
