@@ -8,9 +8,9 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 + annec_bench gain=5
 
 * Long-term offset: the release moves the LNA inputs from a turned-on
-* pseudo-resistor to leakage alone, which settles over R Cf (about 0.2 s),
-* far beyond this transient. Two operating points with the reset code,
-* at VSS and at the nominal VMOSR, give that drift. The P-side wells
+* pseudo-resistor to leakage alone, which settles over R Cf (about a
+* second at tt), far beyond this transient. Two operating points with
+* the reset code, at VSS and at the nominal VMOSR, give that drift. The P-side wells
 * leak a tenth more than the N-side ones, so the drift includes unequal
 * well leakage.
 Vnominal  nominal 0     {vmosr_nom}
@@ -34,14 +34,7 @@ set drift_text = $&drift_v
 
 if $opfailed = 0
   tran 50n 400u 0 500n
-  set latch_at = 5u
-  .include benches/include/latchcheck.ngs
-  let done_s = 1
-  meas tran done_s when v(done)=0.9 rise=1
-  if done_s > v(releaseat)[0]
-    echo "calibration: the search was not done before the release"
-    set opfailed = 1
-  end
+  .include benches/include/searchcheck.ngs
   if $opfailed = 0
     let vd = v(outp) - v(outn)
     meas tran raw_v avg vd from=33u to=38u

@@ -35,9 +35,9 @@ if $opfailed = 0
   let high_v = v(outp) - v(outn)
   let half_range_v = (high_v - op2.low_v)/2
   let raw_to_range = op1.raw_v/half_range_v
-  let raw_mv = 1e3*op1.raw_v
+  let raw_out_mv = 1e3*op1.raw_v
   let half_range_out_mv = 1e3*half_range_v
-  echo "raw_out_mv = $&raw_mv"
+  echo "raw_out_mv = $&raw_out_mv"
   echo "half_range_out_mv = $&half_range_out_mv"
   echo "raw_to_range = $&raw_to_range"
 end

@@ -19,14 +19,7 @@ op
 .include benches/include/lnacheck.ngs
 if $opfailed = 0
   tran 100n 5.7m 0 5u
-  set latch_at = 5u
-  .include benches/include/latchcheck.ngs
-  let done_s = 1
-  meas tran done_s when v(done)=0.9 rise=1
-  if done_s > v(releaseat)[0]
-    echo "function: the search was not done before the release"
-    set opfailed = 1
-  end
+  .include benches/include/searchcheck.ngs
 end
 if $opfailed = 0
   let vin = v(sige) - v(bath)
