@@ -154,6 +154,12 @@ the block alone, channel-level ones on the sign-off benches.
        the LNA loop gain.
      - The smaller of the unwrapped margin and the margin of the phase
        wrapped at the crossing counts.
+   * - The stability bench took 4 minutes a run, against a line of 40 s.
+     - Every AC analysis repeats the operating point, which the LNA
+       reaches only by gmin stepping (about 4.5 s), and each loop took
+       two analyses at each of seven VMOSR levels.
+     - The differential and common-mode loops share their two AC runs
+       and are told apart by symmetry, with four VMOSR levels (about 80 s).
    * - Long-term offset drift of up to 560 mV at the output.
      - The unequal well leakage was modelled as an extra diode, and gmin
        across that diode alone (0.9 fA) is about thirty times the real
