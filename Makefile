@@ -6,9 +6,11 @@ RTL_DIR   := build/rtl
 RTL_SRC   := rtl/annec_cal.sv rtl/annec_cal_cosim.sv
 COSIM_LIB := $(RTL_DIR)/annec_cal_cosim.so
 CONFIG    := signoff/annec.toml
+CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
 PYTHON    ?= python3
+LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl unit signoff test demo table pending clean
+.PHONY: all rtl layout unit signoff test demo table pending clean
 
 all: rtl
 
@@ -25,6 +27,16 @@ $(COSIM_LIB): $(RTL_SRC)
 	test -f $@
 
 # ----------------------------------------------------------------------
+# Drawn VGA core
+# ----------------------------------------------------------------------
+# The GDS is always redrawn, because a patched copy may hold an older one.
+layout:
+	$(LAYOUT_PY) layout/annec_vga.py build/gds/annec_vga.gds
+
+doc/plots/annec_vga_layout.png: layout tools/plot_layout.py
+	$(LAYOUT_PY) tools/plot_layout.py build/gds/annec_vga.gds $@
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 unit:
@@ -34,12 +46,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
-# The sign-off run is timed, because its length is a budget of its own.
-signoff: rtl
-	@start=$$(date +%s); status=0; \
-	signoff run $(CONFIG) || status=$$?; \
-	echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; \
-	exit $$status
+# Every configuration is run whole and timed, because the length of the
+# sign-off run is a budget of its own.
+signoff: rtl layout
+	@status=0; for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=$$?; \
+	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 test: unit pending signoff
 

@@ -148,6 +148,22 @@ let step4 = gain4 - gain3
 echo "step4_db = $&step4"
 let step5 = gain5 - gain4
 echo "step5_db = $&step5"
+
+* worst step against 6 dB
+let step_error = abs(step1 - 6)
+if abs(step2 - 6) > step_error
+  let step_error = abs(step2 - 6)
+end
+if abs(step3 - 6) > step_error
+  let step_error = abs(step3 - 6)
+end
+if abs(step4 - 6) > step_error
+  let step_error = abs(step4 - 6)
+end
+if abs(step5 - 6) > step_error
+  let step_error = abs(step5 - 6)
+end
+echo "step_error_db = $&step_error"
 .endc
 
 .end

@@ -232,24 +232,6 @@ XS3     SELB3 SEL3  VDD VSS annec_vga_inv
 XS4     SELB4 SEL4  VDD VSS annec_vga_inv
 XS5     SELB5 SEL5  VDD VSS annec_vga_inv
 
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-Cw_outp  OUTP  VSS  10f
-Cw_outn  OUTN  VSS  10f
-Cw_o1a   O1A   VSS  3f
-Cw_o1b   O1B   VSS  3f
-Cw_fa    FA    VSS  3f
-Cw_fb    FB    VSS  3f
-Cw_fbp   FBP   VSS  5f
-Cw_fbn   FBN   VSS  5f
-Cw_ctr   CTR   VSS  3f
-Cw_cmc   CMC   VSS  2f
-Cw_trp   TRP   VSS  3f
-Cw_trn   TRN   VSS  3f
-Cw_inp   INP   VSS  3f
-Cw_inn   INN   VSS  3f
-
 .ends annec_vga
 
 * ----------------------------------------------------------------------
