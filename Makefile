@@ -10,7 +10,7 @@ CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout unit signoff test demo table pending clean
+.PHONY: all rtl layout unit signoff test demo table pending crossings clean
 
 all: rtl
 
@@ -56,6 +56,11 @@ signoff: rtl layout
 	done; exit $$status
 
 test: unit pending signoff
+
+# Outside CI: each block's shortest bench at the crossing corners, two
+# signoff runs at a time, written to doc/crossings.rst.
+crossings:
+	$(PYTHON) tools/crossings.py
 
 # ----------------------------------------------------------------------
 # Demonstration and datasheet

@@ -11,6 +11,7 @@ set num_threads=1
 set fourgridsize=1024
 op
 .include benches/include/lnacheck.ngs
+.include benches/include/opagree.ngs
 if $opfailed = 0
   * input level for 1 Vpp at the output, from the small-signal gain
   alter vsig acmag=1

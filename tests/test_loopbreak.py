@@ -59,6 +59,87 @@ def test_garbled_break_fails(text):
         loopbreak.parse_break(text)
 
 
+# A flat extraction: renumbered devices, lowercase nets, port 2 of the
+# n side split into two fingers, and FBP also on a switch drain.
+EXTRACTED = """* extracted
+.subckt vga_flat inp inn outp fbp fbn ctr vdd vss
+X0 fa inp s1 vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58 w=8 l=2
+X1 fa fbn s2 vss sky130_fd_pr__nfet_01v8 ad=1.16 as=1.16 pd=8.58 ps=8.58 w=4 l=2
+X2 fa fbn s2 vss sky130_fd_pr__nfet_01v8 ad=1.16 as=1.16 pd=8.58 ps=8.58 w=4 l=2
+X3 fb fbp s2 vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58 w=8 l=2
+X4 cmc ctr ct vdd sky130_fd_pr__pfet_01v8_lvt ad=1.16 as=1.16 pd=8.58 ps=8.58 w=4 l=0.5
+X5 fbp sel0 outp vss sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.58 ps=2.58 w=1 l=0.15
+X6 ctr p1 vss sky130_fd_pr__res_high_po w=1 l=30
+C0 fbp vss 5f
+.ends
+"""
+
+
+def moved(text, breaks):
+    before = set(text.splitlines())
+    return sorted(line.split()[0] for line in
+                  loopbreak.apply_breaks(text, [loopbreak.parse_break(b) for b in breaks]).splitlines()
+                  if line not in before)
+
+
+def test_selector_moves_only_the_gate_on_the_net():
+    broken = loopbreak.apply_breaks(EXTRACTED, [loopbreak.parse_break("vga_flat:gate=fbp:fbp_brk")])
+    assert "X3 fb fbp_brk s2 vss sky130_fd_pr__nfet_01v8 ad=2.32 as=2.32 pd=16.58 ps=16.58 w=8 l=2" in broken
+    assert moved(EXTRACTED, ["vga_flat:gate=fbp:fbp_brk"]) == ["X3"]
+
+
+def test_selector_moves_every_finger():
+    assert moved(EXTRACTED, ["vga_flat:gate=fbn:fbn_brk"]) == ["X1", "X2"]
+
+
+def test_selector_reads_a_pmos_and_ignores_case():
+    assert moved(EXTRACTED, ["VGA_FLAT:gate=CTR:ctr_brk"]) == ["X4"]
+
+
+def test_selector_on_a_drain():
+    assert moved(EXTRACTED, ["vga_flat:drain=fbp:fbp_brk"]) == ["X5"]
+
+
+def test_selector_matching_nothing_fails():
+    with pytest.raises(loopbreak.BreakError):
+        loopbreak.apply_breaks(EXTRACTED, [loopbreak.parse_break("vga_flat:gate=nothing:x")])
+
+
+def test_selector_skips_devices_that_are_not_mos():
+    # P1 is the second node of the resistor X6, where a gate would be
+    with pytest.raises(loopbreak.BreakError):
+        loopbreak.apply_breaks(EXTRACTED, [loopbreak.parse_break("vga_flat:gate=p1:x")])
+    assert moved(EXTRACTED, ["vga_flat:bulk=vdd:x"]) == ["X4"]
+
+
+def test_selector_in_another_subckt_fails():
+    with pytest.raises(loopbreak.BreakError):
+        loopbreak.apply_breaks(EXTRACTED, [loopbreak.parse_break("amp:gate=fbp:x")])
+
+
+def test_selector_and_name_pick_the_same_device():
+    schematic = "XM2B FB FBP S2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2"
+    text = f".subckt annec_vga FB FBP S2 VSS\n{schematic}\n.ends annec_vga\n"
+    by_name = loopbreak.apply_breaks(text, [loopbreak.parse_break("annec_vga:xm2b:1:fbp_brk")])
+    by_gate = loopbreak.apply_breaks(text, [loopbreak.parse_break("annec_vga:gate=fbp:fbp_brk")])
+    assert by_name == by_gate
+    assert "XM2B FB fbp_brk S2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2" in by_gate
+
+
+def test_name_and_selector_on_one_terminal_fail():
+    with pytest.raises(loopbreak.BreakError):
+        loopbreak.apply_breaks(EXTRACTED, [loopbreak.parse_break("vga_flat:x3:1:a"),
+                                           loopbreak.parse_break("vga_flat:gate=fbp:b")])
+
+
+@pytest.mark.parametrize("text", ["vga_flat:gate=fbp", "vga_flat:grid=fbp:x", "vga_flat:gate=:x",
+                                  "vga_flat:gate=fbp=x:y", "vga_flat:gate:fbp:x", ":gate=fbp:x",
+                                  "vga_flat:gate=fbp:"])
+def test_garbled_selector_fails(text):
+    with pytest.raises(loopbreak.BreakError):
+        loopbreak.parse_break(text)
+
+
 def run_margin(tmp_path, deck, breaks, netlist=CASES / "loop_cells.spice"):
     init = tmp_path / "init"
     init.mkdir()
@@ -115,3 +196,9 @@ def test_missing_netlist_fails(tmp_path):
     result = run_margin(tmp_path, CASES / "loop_margin.sp", ["toy_loop:xa2:0:brk"],
                         netlist=tmp_path / "absent.spice")
     assert result.returncode != 0
+
+
+def test_transient_fallback_fails(tmp_path):
+    result = run_margin(tmp_path, CASES / "loop_fallback.sp", ["toy_loop:xa2:0:brk"])
+    assert result.returncode != 0
+    assert "transient fallback" in result.stderr

@@ -7,6 +7,9 @@
 Each break moves one terminal of one device inside a subcircuit onto a
 new net, so that the deck can join the old and new nets again through
 its own injection sources. The deck reaches them as hierarchical nodes.
+A break by connection moves that terminal of every MOS device on a net,
+which still finds the devices of an extracted netlist, where they are
+renumbered and may be split into fingers.
 """
 import os
 import re
@@ -18,14 +21,28 @@ class BreakError(Exception):
     pass
 
 
+MOS_TERMINALS = {"drain": 0, "gate": 1, "source": 2, "bulk": 3}
+USAGE = "SUBCKT:DEVICE:TERMINAL:NEWNET or SUBCKT:TERMINAL=NET:NEWNET"
+
+
 def parse_break(text):
+    """A break by name (annec_vga:xm2b:1:fbp_brk) or by connection
+    (annec_vga:gate=fbp:fbp_brk). Returns (subckt, device, terminal, net,
+    newnet), with device None for a connection and net None for a name."""
     parts = text.split(":")
-    if len(parts) != 4 or not all(parts):
-        raise BreakError(f"break '{text}' is not SUBCKT:DEVICE:TERMINAL:NEWNET")
-    subckt, device, terminal, newnet = parts
-    if not terminal.isdigit():
-        raise BreakError(f"break '{text}' has a terminal that is not a number")
-    return subckt.lower(), device.lower(), int(terminal), newnet.lower()
+    if len(parts) == 4 and all(parts):
+        subckt, device, terminal, newnet = parts
+        if not terminal.isdigit():
+            raise BreakError(f"break '{text}' has a terminal that is not a number")
+        return subckt.lower(), device.lower(), int(terminal), None, newnet.lower()
+    if len(parts) == 3 and all(parts) and parts[1].count("=") == 1:
+        subckt, selector, newnet = parts
+        terminal, net = selector.lower().split("=")
+        if terminal not in MOS_TERMINALS or not net:
+            names = ", ".join(MOS_TERMINALS)
+            raise BreakError(f"break '{text}' must select by one of {names} and a net")
+        return subckt.lower(), None, MOS_TERMINALS[terminal], net, newnet.lower()
+    raise BreakError(f"break '{text}' is not {USAGE}")
 
 
 def join_continuations(lines):
@@ -39,7 +56,7 @@ def join_continuations(lines):
 
 
 def device_nodes(tokens):
-    """Node tokens of an X line: everything between the name and the model."""
+    """Node tokens of an X or M line: everything between the name and the model."""
     nodes = []
     for token in tokens[1:]:
         if "=" in token:
@@ -48,12 +65,19 @@ def device_nodes(tokens):
     return nodes[:-1]
 
 
+def is_mos(tokens, nodes):
+    model = tokens[len(nodes) + 1].lower() if len(tokens) > len(nodes) + 1 else ""
+    return re.search(r"[np]fet", model) is not None and len(nodes) == 4
+
+
 def apply_breaks(netlist_text, breaks):
     lines = join_continuations(netlist_text.splitlines())
-    pending = {(b[0], b[1], b[2]): b[3] for b in breaks}
-    if len(pending) != len(breaks):
+    named = {(b[0], b[1], b[2]): b[4] for b in breaks if b[1] is not None}
+    selectors = [b for b in breaks if b[1] is None]
+    if len(named) != len(breaks) - len(selectors):
         raise BreakError("the same terminal is broken twice")
     done = set()
+    matches = {selector: [] for selector in selectors}
     subckt = None
     out = []
     for line in lines:
@@ -63,18 +87,34 @@ def apply_breaks(netlist_text, breaks):
             subckt = tokens[1].lower()
         elif head == ".ends":
             subckt = None
-        elif subckt and head.startswith("x"):
-            for terminal in range(len(device_nodes(tokens))):
+        elif subckt and head[:1] in ("x", "m"):
+            nodes = device_nodes(tokens)
+            moved = set()
+            for terminal in range(len(nodes)):
                 key = (subckt, head, terminal)
-                if key in pending:
-                    tokens[1 + terminal] = pending[key]
+                if key in named:
+                    tokens[1 + terminal] = named[key]
                     done.add(key)
+                    moved.add(terminal)
+            if is_mos(tokens, nodes):
+                for selector in selectors:
+                    selected, _, terminal, net, newnet = selector
+                    if selected == subckt and nodes[terminal].lower() == net:
+                        if terminal in moved:
+                            raise BreakError(f"the {head} terminal {terminal} in {subckt} is broken twice")
+                        tokens[1 + terminal] = newnet
+                        moved.add(terminal)
+                        matches[selector].append(head)
             line = " ".join(tokens)
         out.append(line)
-    missing = [k for k in pending if k not in done]
+    missing = [k for k in named if k not in done]
     if missing:
         names = ", ".join(f"{s}:{d}:{t}" for s, d, t in missing)
         raise BreakError(f"no such device terminal in the netlist: {names}")
+    unmatched = [s for s, devices in matches.items() if not devices]
+    if unmatched:
+        names = ", ".join(f"{s}:{t}={n}" for s, _, t, n, _ in unmatched)
+        raise BreakError(f"no MOS device in the netlist matches: {names}")
     return "\n".join(out) + "\n"
 
 
@@ -107,7 +147,7 @@ def run(deck, breaks, rundir, header, netlist, params):
 
 def main(argv):
     if len(argv) < 3:
-        print("usage: loopbreak.py DECK SUBCKT:DEVICE:TERMINAL:NEWNET ...", file=sys.stderr)
+        print(f"usage: loopbreak.py DECK {USAGE} ...", file=sys.stderr)
         return 2
     try:
         breaks = [parse_break(text) for text in argv[2:]]
@@ -125,6 +165,9 @@ def main(argv):
         return 1
     faults = [line for line in (stdout + stderr).splitlines()
               if re.match(r"\s*(error|margin:)", line, re.IGNORECASE)]
+    # signoff looks for the transient fallback in the logs of decks only
+    if "Transient op finished" in stdout + stderr:
+        faults.append("an operating point converged only by ngspice's transient fallback")
     if faults:
         print("loopbreak: " + "; ".join(line.strip() for line in faults[:5]), file=sys.stderr)
         return 1
