@@ -59,7 +59,7 @@ test: unit pending signoff
 
 # Outside CI: each block's shortest bench at the crossing corners, two
 # signoff runs at a time, written to doc/crossings.rst.
-crossings:
+crossings: rtl layout
 	$(PYTHON) tools/crossings.py
 
 # ----------------------------------------------------------------------

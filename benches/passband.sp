@@ -11,6 +11,15 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 set num_threads=1
 op
 .include benches/include/opcheck.ngs
+.include benches/include/opagree.ngs
+
+* N-side chain resistance from its devices' operating points, as the sum
+* of 1/gds, which leaves out the junction conductance to the well
+set chain_pfet = msky130_fd_pr__pfet_01v8_lvt
+let chain_ohm = 1/@m.xh.xdut.xlna.xmpn1.{$chain_pfet}[gds] + 1/@m.xh.xdut.xlna.xmpn2.{$chain_pfet}[gds] + 1/@m.xh.xdut.xlna.xmpn3.{$chain_pfet}[gds] + 1/@m.xh.xdut.xlna.xmpn4.{$chain_pfet}[gds]
+let chain_tohm = chain_ohm/1e12
+echo "chain_tohm = $&chain_tohm"
+
 if $opfailed = 0
   alter vsig acmag=1
   ac dec 20 10m 1meg

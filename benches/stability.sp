@@ -39,6 +39,15 @@ vbp_vgacm xh.xdut.xvga.ctr xh.xdut.xvga.ctr_brk dc 0 ac 0
 ibp_vgacm 0 xh.xdut.xvga.ctr_brk dc 0 ac 0
 Vnominal  nominal 0 {vmosr_nom}
 
+* ----------------------------------------------------------------------
+* Release states
+* ----------------------------------------------------------------------
+* VMOSR only selects the state of the gate driver, which then ramps the
+* chain gates from VSS to the replica gate. The states along that ramp are
+* reached by holding the chain gates at fractions of the replica gate
+* voltage from this source, which outweighs the driver's 5 nA.
+Vgpr      xh.xdut.xlna.gpr 0 dc 0
+
 .control
 set num_threads=1
 set fstart = 1
@@ -68,14 +77,21 @@ op
 .include benches/include/opcheck.ngs
 let nominal_v = v(nominal)
 set nominal_text = $&nominal_v
+let replica_v = v(xh.xdut.xlna.vgate)
+set replica_text = $&replica_v
 set lna_worst = 180
 set lnacm_worst = 180
-foreach fraction 0 0.45 0.6 1
-  let level = $fraction*$nominal_text
+foreach fraction 0 0.25 0.4 0.55 0.7 0.85 1
+  let level = $fraction*$replica_text
   set level_text = $&level
-  alter vmosrstep dc=$level_text
+  alter vgpr dc=$level_text
+  if $fraction = 0
+    alter vmosrstep dc=0
+  else
+    alter vmosrstep dc=$nominal_text
+  end
   .include benches/include/margin.ngs
-  echo "VMOSR $level_text V: LNA differential $dm_pm deg, common mode $cm_pm deg"
+  echo "chain gates at $level_text V: LNA differential $dm_pm deg, common mode $cm_pm deg"
   if $dm_pm < $lna_worst
     set lna_worst = $dm_pm
   end
@@ -84,7 +100,9 @@ foreach fraction 0 0.45 0.6 1
   end
 end
 
-* VGA loops at the nominal VMOSR
+* VGA loops at the nominal VMOSR, whose operating point is solved twice
+op
+.include benches/include/opagree.ngs
 set dm_vp = vbp_vga
 set dm_vn = vbn_vga
 set dm_ip = ibp_vga

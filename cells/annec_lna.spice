@@ -27,8 +27,7 @@ XMCN3  cn_2      vcn      cn_3      VSS      sky130_fd_pr__nfet_01v8     w=0.5  
 XMCN4  cn_3      vcn      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
 * The pmos cascode gate hangs from the tail, so the pair keeps about
-* 0.17 V to 0.2 V of drain margin while its source-gate voltage moves
-* by 0.3 V over the corners.
+* 0.1 V of drain margin beyond vdsat at every corner.
 XMCP   vcp       vcp      tail      tail     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=4  ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMCPS1 vcp       vcn      cps_1     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
 XMCPS2 cps_1     vcn      cps_2     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
@@ -39,22 +38,26 @@ XMCPS4 cps_3     vcn      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5  
 * CMFB replica
 * ----------------------------------------------------------------------
 
-* One eighth of a core half, with a copy of the input device so that the
-* 0.5 uA source sees the same drain voltage as the tail at every corner.
-XMRIN  vbn       VCM      rep_tail  rep_tail sky130_fd_pr__pfet_01v8_lvt w=12.5  l=4  ad=3.63  as=3.63  pd=25.58  ps=25.58
+* One eighth of a core half, with a copy of the input device and its
+* well, so that the 0.5 uA source sees the same drain voltage as the
+* tail at every corner.
+XMRIN  vbn       VCM      rep_tail  VDD      sky130_fd_pr__pfet_01v8_lvt w=25    l=2  ad=7.25  as=7.25  pd=50.58  ps=50.58
 XMRC   vbn       vcn      rep_bot   VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1  ad=0.15  as=0.15  pd=1.58   ps=1.58
-XMRL1  rep_bot   vbn      rep_l1    VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2  ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMRL2  rep_l1    vbn      rep_l2    VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2  ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMRL3  rep_l2    vbn      rep_sense VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2  ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMRT   rep_sense VCM      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4  m=2  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMRL1  rep_bot   vbn      rep_l1    VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2 mult=2 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMRL2  rep_l1    vbn      rep_l2    VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2 mult=2 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMRL3  rep_l2    vbn      rep_sense VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2 mult=2 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMRT   rep_sense VCM      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4 m=2 mult=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------
 * OTA core
 * ----------------------------------------------------------------------
 
-* input pair, 400 um2 a device
-XMINP  top_n     inp_gate tail      tail     sky130_fd_pr__pfet_01v8_lvt w=100   l=4  ad=29    as=29    pd=200.58 ps=200.58
-XMINN  top_p     inn_gate tail      tail     sky130_fd_pr__pfet_01v8_lvt w=100   l=4  ad=29    as=29    pd=200.58 ps=200.58
+* Input pair, 400 um2 a device. The wells sit on VDD, and the reverse
+* body bias widens the source-gate voltage most at fast_hot, where the
+* pair and its cascode share it. W/L of 100 keeps slow_cold 0.14 V
+* below VDD at the tail.
+XMINP  top_n     inp_gate tail      VDD      sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
+XMINN  top_p     inn_gate tail      VDD      sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
 
 * pmos cascodes
 XMCPN  OUTN      vcp      top_n     tail     sky130_fd_pr__pfet_01v8_lvt w=40    l=2  ad=11.6  as=11.6  pd=80.58  ps=80.58
@@ -62,21 +65,21 @@ XMCPP  OUTP      vcp      top_p     tail     sky130_fd_pr__pfet_01v8_lvt w=40   
 
 * The nmos side is built from the replica units, so that the 16:1 ratio
 * holds across bins and corners.
-XMCNN  OUTN      vcn      bot_n     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1  m=8  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMCNP  OUTP      vcn      bot_p     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1  m=8  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMCNN  OUTN      vcn      bot_n     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1 m=8 mult=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMCNP  OUTP      vcn      bot_p     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1 m=8 mult=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * loads, 60 um of gate in series for flicker
-XMLN1  bot_n     vbn      load_n1   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMLN2  load_n1   vbn      load_n2   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMLN3  load_n2   vbn      sense     VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMLP1  bot_p     vbn      load_p1   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMLP2  load_p1   vbn      load_p2   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
-XMLP3  load_p2   vbn      sense     VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLN1  bot_n     vbn      load_n1   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLN2  load_n1   vbn      load_n2   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLN3  load_n2   vbn      sense     VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLP1  bot_p     vbn      load_p1   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLP2  load_p1   vbn      load_p2   VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
+XMLP3  load_p2   vbn      sense     VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=16 mult=16 ad=0.54 as=0.54 pd=4.33 ps=4.33
 
 * Triode sense wide enough to sit at 30 mV, which keeps the CMFB loop
 * below 100 kHz against the large load gates on the sense node.
-XMTP   sense     OUTP     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4  m=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMTN   sense     OUTN     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4  m=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMTP   sense     OUTP     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4 m=16 mult=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMTN   sense     OUTN     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=4 m=16 mult=16 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Output load, 3.3 pF a side for the band edge. The 0.86 MOhm in series
 * puts a zero near 60 kHz, which holds the loop at 60 degrees or more
@@ -104,42 +107,69 @@ XCFP   inn_gate  OUTP               sky130_fd_pr__cap_mim_m3_1 w=6.58  l=6.58
 * Pseudo-resistors
 * ----------------------------------------------------------------------
 
-* Well leakage reaches each well from the output through forward drain
-* junctions, so every drain faces the output. The first device is turned
-* round to keep wells off the OTA gate.
-XMPN1  inp_gate  VMOSR    pr_n1     pr_n1    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPN2  pr_n2     VMOSR    pr_n1     pr_n1    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPN3  pr_n3     VMOSR    pr_n2     pr_n2    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPN4  OUTN      VMOSR    pr_n3     pr_n3    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPP1  inn_gate  VMOSR    pr_p1     pr_p1    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPP2  pr_p2     VMOSR    pr_p1     pr_p1    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPP3  pr_p3     VMOSR    pr_p2     pr_p2    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
-XMPP4  OUTP      VMOSR    pr_p3     pr_p3    sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.12  pd=1.42   ps=1.42
+* Four devices a side, each chain in one well on its own LNA output, so
+* that the junctions inside the chain sit near zero bias and the well
+* current to the substrate comes from the OTA output. Inner diffusions
+* are shared and uncontacted, 0.25 um long, because at 70 C every micron
+* of junction sidewall to the well conducts about 0.3 pS, as much as a
+* chain device.
+XMPN1  inp_gate  gpr      pr_n1     OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.053 pd=1.42   ps=0.67
+XMPN2  pr_n1     gpr      pr_n2     OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.053 pd=0.67   ps=0.67
+XMPN3  pr_n2     gpr      pr_n3     OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.053 pd=0.67   ps=0.67
+XMPN4  pr_n3     gpr      OUTN      OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.12  pd=0.67   ps=1.42
+XMPP1  inn_gate  gpr      pr_p1     OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.12  as=0.053 pd=1.42   ps=0.67
+XMPP2  pr_p1     gpr      pr_p2     OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.053 pd=0.67   ps=0.67
+XMPP3  pr_p2     gpr      pr_p3     OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.053 pd=0.67   ps=0.67
+XMPP4  pr_p3     gpr      OUTP      OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1  ad=0.053 as=0.12  pd=0.67   ps=1.42
 
-* Well to substrate, 1.3 um x 2.2 um a well. The kit's parasitic pd2nw
-* model is its n-well against p-well junction (nwdiode parameters). The
-* ps2dn model is deep n-well, which these wells lack, and it leaks about
-* 100 times more at 70 C.
-XDWN1  VSS       pr_n1    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWN2  VSS       pr_n1    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWN3  VSS       pr_n2    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWN4  VSS       pr_n3    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWP1  VSS       pr_p1    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWP2  VSS       pr_p1    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWP3  VSS       pr_p2    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
-XDWP4  VSS       pr_p3    sky130_fd_pr__model__parasitic__diode_pd2nw area=2.86 perim=7
+* chain wells to substrate, 2.2 um x 7 um each
+XDWN   VSS       OUTN     sky130_fd_pr__model__parasitic__diode_pd2nw area=15.4 perim=18.4
+XDWP   VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=15.4 perim=18.4
 
-* One off pfet drain in the VDD well per pseudo-resistor well returns the
-* well leakage, and the gmin of its junction cancels that of the well
-* diode. Without it the OTA gates fall by 0.6 V at slow_cold.
-XMKN1  pr_n1     VDD      OUTN      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKN2  pr_n1     VDD      OUTN      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKN3  pr_n2     VDD      OUTN      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKN4  pr_n3     VDD      OUTN      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKP1  pr_p1     VDD      OUTP      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKP2  pr_p1     VDD      OUTP      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKP3  pr_p2     VDD      OUTP      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
-XMKP4  pr_p3     VDD      OUTP      VDD      sky130_fd_pr__pfet_01v8_lvt w=0.6   l=0.35 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* ----------------------------------------------------------------------
+* Pseudo-resistor gate driver
+* ----------------------------------------------------------------------
+
+* replica current, 1 uA down to about 15 pA through unit mirrors
+XMGB   gb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=4     l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMGN1  gb_1      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN2  gb_2      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMGP2  gb_2      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP3  gb_3      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* 1024 chain units on VCM with shared diffusions, so each chain device
+* carries about 15 fA, for a lower band edge near 0.2 Hz at 0 C and
+* 27 C. At 70 C the junction sidewalls take it to 0.85 Hz.
+XMREP  rep_d     vgate    VCM       VCM      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=1024 mult=1024 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XDREP  VSS       VCM      sky130_fd_pr__model__parasitic__diode_pd2nw area=600  perim=100
+* 1 pF holds the replica loop's crossover well below the pole of the
+* 2 MOhm gate resistor and the 3.6 pF replica gate
+XCREP  rep_d     VSS                sky130_fd_pr__cap_mim_m3_1 w=22.4  l=22.4
+
+* The replica needs its gate up to 0.46 V above VCM (fast_hot), so it
+* can't be diode-connected. Its drain drives a transconductor whose
+* current, mirrored into a resistor, sets the gate.
+XMGA   gamp      rep_d    VSS       VSS      sky130_fd_pr__nfet_01v8     w=4     l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMGPD  gamp      gamp     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=2     l=2  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMGPO  vgate     gamp     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=2     l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRG    vgate     VSS      VSS       sky130_fd_pr__res_high_po  w=0.35  l=2000
+
+* state switches, chain gates at VSS while VMOSR is low
+XMRSU  rst       IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=8  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMRSD  rst       VMOSR    VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMSD   gpr       rst      VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=0.5 ad=0.29 as=0.29  pd=2.58   ps=2.58
+
+* The chain gates rise from VSS to the replica gate at 5 nA into 0.3 pF,
+* about 70 us, because the channel charge that the chains still hold as
+* they turn off is left on Cf, and its unequal part grows with the slope.
+* At tt a step here moved the trimmed output by up to 120 mV and a
+* 20 us ramp by up to 17 mV.
+XMGN5  ramp_b    gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMRPD  ramp_b    ramp_b   vgate     VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMRPS  gpr       ramp_b   vgate     VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XCGPR  gpr       VSS                sky130_fd_pr__cap_mim_m3_1 w=12    l=12
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -154,5 +184,8 @@ Cw_sense    sense     VSS  2f
 Cw_vbn      vbn       VSS  2f
 Cw_vcn      vcn       VSS  2f
 Cw_vcp      vcp       VSS  2f
+Cw_gpr      gpr       VSS  5f
+Cw_vgate    vgate     VSS  3f
+Cw_rst      rst       VSS  2f
 
 .ends annec_lna

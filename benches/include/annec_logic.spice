@@ -7,6 +7,7 @@
 * GAP = 10: the search takes about 320 cycles at 1 MHz.
 .param clock_on   = 8u
 .param clock_off  = 330u
+.param clock_cycles = {floor((clock_off - clock_on)/1e-6 + 0.5)}
 .param reset_on   = 1u
 .param reset_off  = 5u
 .param start_at   = 10u
@@ -27,10 +28,11 @@ Vmosrstep vmosr_dc 0    dc 0
 * ----------------------------------------------------------------------
 * Logic inputs
 * ----------------------------------------------------------------------
-Vclockctl clockctl 0    PWL(0 0 {clock_on} 0 {clock_on+1n} 1 {clock_off} 1 {clock_off+1n} 0)
-aclock    clockctl clk_d  clock_osc
-.model clock_osc d_osc(cntl_array=[0 0.5 1] freq_array=[10 10 1e6] duty_cycle=0.5
-+ init_phase=0 rise_delay=1n fall_delay=1n)
+* The clock is a pulse source, so that each of its edges is a breakpoint
+* of the transient. A digital oscillator let the solver step over whole
+* CKC pulses once the analog nodes were quiet, and the search then read a
+* stale comparator decision.
+Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 1n 1n 0.5u 1u {clock_cycles})
 
 * Verilator sees no edge at time zero, so rst_n starts high and falls
 * once to reset the logic before its clock runs.
@@ -40,7 +42,7 @@ Vckcbench ckcb_a 0      PULSE(0 {vdd} {ckc_at} 1n 1n 1u 1)
 
 * Bridges switch at mid-rail with the 1 ns of a buffer, so that a logic
 * edge lands on the clock edge it belongs to.
-ain       [rstn_a start_a ckcb_a cmpb] [rstn_d start_d ckcb_d cmp_d] to_logic
+ain       [clock_a rstn_a start_a ckcb_a cmpb] [clk_d rstn_d start_d ckcb_d cmp_d] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
 * ----------------------------------------------------------------------
