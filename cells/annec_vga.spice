@@ -39,26 +39,30 @@ XM2B     FB    FBP   S2    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2
 XM3A     FA    TRP   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
 XM3B     FB    TRN   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
 
-* folded branches, 4.5 uA sources and 1.75 uA cascodes
-* The lvt current per width falls with width, so every source is built from W = 1 fingers.
-XMPA1    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA2    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA3    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA4    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA5    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA6    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA7    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA8    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPA9    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB1    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB2    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB3    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB4    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB5    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB6    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB7    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB8    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMPB9    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+* folded branches, 4.1 uA sources and 1.4 uA cascodes
+* The lvt current per width falls with width, so every source is built from equal fingers.
+* Their mismatch set the VGA offset (218 mV sigma at the output at 30 dB with W/L = 1/2
+* fingers), so each finger has 8 um2 of gate.
+XMPA1    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA2    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA3    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA4    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA5    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA6    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA7    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA8    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA9    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPA10   FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB1    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB2    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB3    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB4    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB5    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB6    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB7    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB8    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB9    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMPB10   FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMCA     O1A   VBPC  FA    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMCB     O1B   VBPC  FB    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMNA     O1A   VBNC  KA    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -195,8 +199,8 @@ XRN32   N31   OUTN  VSS  sky130_fd_pr__res_high_po w=1 l=30
 
 * The centre is bypassed to both outputs to avoid a common-mode pole from the tap
 * loads. The ends of each half are fixed, so the differential tap ratios stay exact.
-XCSP    OUTP  CTR        sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 0.25 pF
-XCSN    OUTN  CTR        sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCSP    OUTP  CTR        sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ about 0.5 pF
+XCSN    OUTN  CTR        sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * tap switches
 XTP0    OUTP  FBP   SEL0 SELB0 VDD VSS annec_vga_tgate

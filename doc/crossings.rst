@@ -45,31 +45,31 @@ is a miss.
    * - LNA
      - passband
      - cross_slow_cold
-     - band_low
-     - no figure
-     - at most 1 Hz
-     - missed
+     - band_high
+     - 1.731e+04 Hz
+     - at least 10000 Hz
+     - met
    * - LNA
      - passband
      - cross_fast_hot_low
      - band_low
-     - 49.32 Hz
+     - 0.6904 Hz
      - at most 1 Hz
-     - missed
+     - met
    * - LNA
      - passband
      - cross_slow_rc_low
      - band_low
-     - no figure
+     - 0.2241 Hz
      - at most 1 Hz
-     - missed
+     - met
    * - LNA
      - passband
      - cross_fast_rc_high
      - band_low
-     - 43.52 Hz
+     - 0.6314 Hz
      - at most 1 Hz
-     - missed
+     - met
    * - VGA
      - gain_steps
      - cross_slow_cold
@@ -102,28 +102,28 @@ is a miss.
      - dac_range
      - cross_slow_cold
      - dac_range
-     - 0.204
+     - 0.1755
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_fast_hot_low
      - dac_range
-     - 0.1824
+     - 0.1032
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_slow_rc_low
      - dac_range
-     - 0.2396
+     - 0.1899
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_fast_rc_high
      - dac_range
-     - 0.1587
+     - 0.08991
      - sigma at most 0.25
      - met
    * - Comparator
@@ -158,29 +158,29 @@ is a miss.
      - startup
      - cross_slow_cold
      - startup
-     - 1.436 us
+     - no figure
      - at most 100 us
-     - met
+     - missed
    * - Bias
      - startup
      - cross_fast_hot_low
      - startup
-     - 24.47 us
+     - 11.23 us
      - at most 100 us
      - met
    * - Bias
      - startup
      - cross_slow_rc_low
      - startup
-     - 1.484 us
+     - no figure
      - at most 100 us
-     - met
+     - missed
    * - Bias
      - startup
      - cross_fast_rc_high
      - startup
-     - 34.95 us
+     - 15.52 us
      - at most 100 us
      - met
 
-Run of 2026-12-20 on commit 4a9b371 with local changes by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.
+Run of 2026-12-20 on commit d3a7d00 by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.

@@ -78,14 +78,19 @@ high, then decides one bit a step from the MSB. Each step waits SETTLE
 clock cycles (30), then takes three comparator decisions GAP cycles (10)
 apart and keeps their majority. A decision of 1 (positive output) clears
 the bit under test. The search takes 317 cycles. HALF then falls and
-VMOSR is ramped to its nominal value over 20 us.
+VMOSR is raised to its nominal value. The pseudo-resistor gates then
+ramp from VSS to their recording bias in about 70 us, and the trimmed
+offset holds from about 140 us after the release.
 
 3.3 Reset
 ----------------------------------------------------------------
 
-Holding VMOSR at VSS resets the LNA inputs to the output common mode,
-which also clears the charge of a stimulus pulse. It is released by the
-same ramp.
+Holding VMOSR at VSS pulls the pseudo-resistor gates to VSS, which
+resets the LNA inputs to the output common mode and clears the charge of
+a stimulus pulse. VMOSR is a logic level for the gate driver of the LNA:
+its nominal value of 1.1 V holds at every corner, and the driver itself
+sets the resistance of the pseudo-resistors. The release takes the same
+70 us gate ramp as after calibration.
 
 4. Characteristics
 ================================================================
@@ -150,20 +155,43 @@ included. Block currents from block benches at tt are 9.8 uA for the LNA,
 ----------------------------------------------------------------
 
 The OTA is a telescopic cascode with a pfet_01v8_lvt input pair of
-400 um2 a device (w = 100, l = 4) at about 4 uA each, lvt PMOS cascodes,
-NMOS cascodes and NMOS loads of three 20 um gates in series. A triode
-CMFB holds the output common mode at VCM against a one-sixteenth replica.
-Cs is 10 pF and Cf is 90.6 fF of MIM on each side, which makes up the
-electrode's divider (98 pF against 10.5 pF), so that the gain from the
-electrode is 40 dB at tt. Each output carries 3.3 pF of MIM in series with
-0.86 MOhm of res_high_po, which sets the upper band edge and a zero near
-60 kHz that holds the loop margin while VMOSR ramps.
+400 um2 a device (w = 200, l = 2) at about 4 uA each, lvt PMOS cascodes,
+NMOS cascodes and NMOS loads of three 20 um gates in series. The wells
+of the input pair are on VDD. The reverse body bias raises the pair's
+source-gate voltage most at fast_hot, where its source sits furthest
+below VDD, so that the pair and its cascode keep about 100 mV of
+drain-source margin at every corner. A triode CMFB holds the output
+common mode at VCM against a one-sixteenth replica. Cs is 10 pF and Cf
+is 90.6 fF of MIM on each side, which makes up the electrode's divider
+(98 pF against 10.5 pF), so that the gain from the electrode is 40 dB at
+tt. Each output carries 3.3 pF of MIM in series with 0.86 MOhm of
+res_high_po, which sets the upper band edge and a zero near 60 kHz that
+holds the loop margin while the pseudo-resistors turn off.
 
-Each Cf is shunted by four pfet_01v8_lvt (w = 0.42, l = 1) in series, each
-in its own n-well tied to its own source. Every well carries the kit's
-n-well junction to the substrate with its drawn area, and an off pfet
-drain in the VDD well that returns the well leakage.
+Each Cf is shunted by four pfet_01v8_lvt (w = 0.42, l = 1) in series.
+Each chain sits in one n-well tied to its own side's LNA output, so that
+the junctions inside the chain sit near zero bias and the well's current
+to the substrate comes from the OTA output. The inner diffusions are
+shared and carry no contact, which keeps their sidewall conductance
+below that of a chain device at 70 C.
 
+A weakly inverted device at zero drain-source voltage has a resistance
+of Ut over its forward current, so the chain resistance is set by a
+current. The gate driver makes a 15 pA replica current from IB through
+unit mirrors and passes it through 1024 units of the chain device, whose
+source and well are on VCM. A transconductor and a 2 MOhm res_high_po
+set the replica's gate, and that node stays biased in every state. The
+chain gates follow it through a current-limited switch, which gives the
+70 us ramp, and an nfet of their own pulls them to VSS while VMOSR is
+low. Threshold and temperature move the replica and the chains together.
+
+The chain resistance below is the sum of 1/gds of the four N-side
+devices at their operating point, without the junctions to the well,
+from the passband bench at gain 5 (run named in section 4). The
+resistance that the lower band edge implies, 1/(2 pi f Cf), is given
+beside it. At 70 C the junctions dominate.
+
+CHAIN_TABLE
 5.2 VGA
 ----------------------------------------------------------------
 
@@ -178,6 +206,18 @@ centre through a decoder of transistors. The CMFB amplifier compares the
 ladder centre with VCM and drives the first-stage sinks, so that one
 common-mode loop runs through both stages. A 0.25 pF MIM from each
 output to the ladder centre holds the common-mode margin at high gain.
+
+The VGA core is drawn by layout/annec_vga.py (`make layout`) and
+occupies 209.6 um by 192.4 um (40,319 um2). The three input pairs are
+split into half-width fingers that share one centroid, the CMFB pair is
+laid out ABBA, and the ladder alternates P and N units with two dummies
+at each end. Wires run on computed met1 tracks in channels between the
+device rows, with met2 stubs and side spines, and no router. Every
+channel figure in section 4 simulates the netlist that Magic extracts
+from this drawing, with its wiring capacitance of 2.29 pF in all.
+
+.. image:: plots/annec_vga_layout.png
+   :width: 60%
 
 The linear output range, where THD reaches -40 dB, was measured at tt on
 the VGA alone: about 0.5 Vpp differential at code 0, between 0.5 and
@@ -223,26 +263,46 @@ driven through sky130_fd_sc_hd__buf_2 cells, and CMP is read through one.
 Every bench sets gmin to 1e-15 S.
 
 Each bench checks its operating point and prints no figure when the LNA
-inputs are more than 5 mV off the LNA output common mode or the
-comparator latch sits between 20% and 80% of VDD. Transient benches
-pulse CKC once at 2 us and check the latch afterwards. Small-signal
-benches cannot take a pulse, so they hold the latch in the state that a
-pulse leaves.
+inputs are more than 5 mV off the LNA output common mode, when the LNA
+input pair or its cascode keeps less than 31 mV of drain-source margin
+(the output swing at 18 dB), or when the comparator latch sits between
+20% and 80% of VDD. Where a figure is taken from an operating point at
+the nominal VMOSR, the bench solves it a second time by source stepping
+alone and prints no figure when the VGA output or either LNA output
+moves by more than 1 mV. Transient benches pulse CKC once at 2 us and
+check the latch afterwards. Small-signal benches cannot take a pulse, so
+they hold the latch in the state that a pulse leaves.
 
 The calibration, function and spike benches run annec_cal in Verilator
 through d_cosim. They start from the operating point with VMOSR at VSS,
 run the logic clock only during the search, and release VMOSR at 330 us.
-The offset after calibration is the larger of the residual, averaged
-from 30 us to 50 us after the end of the release ramp, and that residual
-plus the long-term drift,
-which is the difference between operating points at VSS and at the
-nominal VMOSR with the P-side wells leaking a tenth more than the
-N-side ones.
+The logic clock is a pulse source, so that the solver cannot step over a
+comparator clock. The offset after calibration is the differential
+output averaged from 470 us to 500 us, after the pseudo-resistor gates
+have settled. The P-side chain well leaks a tenth more than its kit
+junction throughout. The offset before trim is read at code 100000 with
+HALF high before the first decision.
 
 The four phase margins come from Middlebrook's double injection. The
 stability bench is run by tools/loopbreak.py, which moves the gates of
 the loop's input devices onto new nets in a copy of the sign-off
 netlist, so that the deck can join them again through its injection
-sources. The differential and common-mode loops are opened in the same
-two AC runs and told apart by symmetry. The LNA margins are the worst
-over VMOSR at VSS, 0.45, 0.6 and 1 times its nominal value.
+sources. The VGA devices are found by the net on their gate, which also
+finds the fingers of the extracted netlist. The differential and
+common-mode loops are opened in the same two AC runs and told apart by
+symmetry. The LNA margins are the worst over reset and six states along
+the release, in which the bench holds the pseudo-resistor gates at 0.25,
+0.4, 0.55, 0.7, 0.85 and 1 times the replica gate voltage.
+
+The VGA core is signed off on its own as a drawn block: zero DRC errors
+in Magic's full rules and the kit's KLayout deck, an LVS match, and its
+gain steps on the extracted netlist at every corner. Each block's
+shortest bench was also run outside CI at the crossings of the
+specified ranges (`make crossings`), and the table is kept in
+doc/crossings.rst.
+
+Three circuit faults are planted by patches in tests/faults/ and must
+each fail a row: both LNA feedback capacitors at twice their area
+(function), both VGA Miller capacitors at a quarter of their area, in
+the schematic and the drawing (pm_vga), and one ladder unit drawn at half
+length (the gain step of the extracted VGA).

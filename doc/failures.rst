@@ -60,9 +60,36 @@ the block alone, channel-level ones on the sign-off benches.
        junctions, so the inputs have no DC definition. Chain resistance
        moves by four decades between slow_cold and fast_hot at a fixed
        VMOSR.
-     - Open. The nominal VMOSR is 1.1 V, which meets tt (inputs 1.5 mV
-       off, lower edge 0.14 Hz). A gate bias that tracks threshold and
-       temperature is needed for the other corners.
+     - A gate driver from a replica of the chain device, fed from IB, so
+       that threshold and temperature move the replica and the chains
+       together. VMOSR now only selects reset or recording. The lower
+       band edge is 0.16 Hz to 0.84 Hz over the corners at gain 5.
+   * - The replica could not be diode-connected.
+     - A chain unit at 27 fA needs its gate 0.46 V above its source at
+       fast_hot, so a diode-connected replica on VCM has no headroom.
+     - The replica drain drives a transconductor whose current, mirrored
+       into 2 MOhm, sets the gate node.
+   * - Lower band edge of 1.48 Hz at fast_hot after the chain wells moved
+       to the LNA outputs.
+     - At 70 C each micron of junction sidewall to the well conducts about
+       0.3 pS, as much as a chain device, and shunts the chain.
+     - Shared, uncontacted inner diffusions and a unit current near 15 fA
+       (0.84 Hz). The margin at slow_cold is then about 5 instead of 2.
+   * - LNA common-mode loop with no gain at 1 Hz in reset at slow_cold,
+       once the input pair's wells were on VDD.
+     - The larger source-gate voltage left the tail 0.13 V below VDD.
+     - Input pair at W/L = 200/2, still 400 um2 a device (pair margin
+       98 mV to 110 mV over the corners).
+   * - Trimmed output moved by up to 126 mV at the release with a step on
+       the chain gates, and by up to 17 mV with a 20 us ramp (tt samples).
+     - Channel charge that the chains still hold as they turn off flows
+       into the OTA gates while the chain is in the megohm range and stays
+       on Cf. Its unequal part, from the mismatch of the turn-off point,
+       grows with the slope of the gate edge. The OTA gates themselves
+       moved by under 5 uV.
+     - A current-limited gate ramp of about 70 us (5 nA into 0.3 pF). The
+       release now moves the output by -7.2 mV to +9.3 mV over the 10 tt
+       samples.
 
 2. VGA
 ================================================================
@@ -93,6 +120,37 @@ the block alone, channel-level ones on the sign-off benches.
    * - Port 2 tap switch of 1.4 MOhm at slow_cold.
      - An nfet-only transmission gate at mid-rail is nearly off at 0 C.
      - A pfet_01v8_lvt in parallel (20 kOhm).
+   * - 260 Magic DRC errors on the first drawn VGA (licon.9 with psdm.5a).
+     - The gate contacts sat 0.215 um from the p+ diffusion.
+     - Terminal pads moved 30 nm further out, with no error left.
+   * - The first LVS run of the drawn VGA failed.
+     - The schematic still held its ideal wire-load capacitors.
+     - Removed, as for any drawn block. The next run matched.
+   * - First routing of the VGA at 49,000 um2 with 3,427 fF of wiring.
+     - Every net that used more than one channel ran to the right edge,
+       and the switch pFETs sat in the analog row, so the select lines
+       crossed three channels.
+     - Spines at the nearer edge, left-edge track packing and the switch
+       pFETs in the logic row (40,319 um2, 2,290 fF). The gain step error
+       stayed at 0.020 dB.
+   * - Untrimmed offset over the DAC half range of 0.258 sigma at fast_hot
+       (limit 0.25), where the first cut had read 0.21.
+     - The folded-branch sources (nine pfet_01v8_lvt fingers of W/L = 1/2
+       a side) set most of the VGA offset: 218 mV sigma at the output at
+       30 dB over 20 seeds of the VGA alone, against 125 mV with four
+       times their area. The first cut's 0.21 was a lucky draw of 10.
+     - Ten fingers of W/L = 2/4 a side (124 mV sigma). The channel's
+       dac_range then reads 0.20 at fast_hot.
+   * - VGA common-mode margin of 60.5 degrees at fast_hot and 30 dB with
+       the larger sources.
+     - Their drains add capacitance on the folded nodes, and the branch
+       current fell from 4.25 uA to 4.1 uA with W = 2 fingers.
+     - A 0.5 pF centre bypass in place of 0.25 pF (64.5 degrees).
+   * - With eleven source fingers, the VGA output common mode sat 30 mV
+       below VCM at ss, 1.71 V and 0 C with typical passives, a crossing
+       that the startup bench found.
+     - The extra branch current left the CMFB sinks out of range.
+     - Ten fingers, which keep the common mode within 0.1 mV there.
 
 3. Comparator and bias
 ================================================================
@@ -171,4 +229,34 @@ the block alone, channel-level ones on the sign-off benches.
        residual of the search itself stays within 10 mV. Ramps of 20 us,
        100 us and 400 us gave -59 mV, -54 mV and -51 mV on the worst
        sample, so the ramp rate does not set it.
-     - Open, listed with offset_trim.
+     - Found at the chain gates, see the release row of section 1.
+   * - The search at slow_cold ended at code 48 with 0.48 V at the output,
+       while the comparator's inputs had been well apart.
+     - The logic clock was a digital oscillator. Once the analog nodes
+       were quiet the solver took 5 us steps, and whole CKC pulses fell
+       between two time points, so the logic read the decision of an
+       earlier code.
+     - The clock is a pulse source whose edges are breakpoints. The
+       function bench at slow_cold now ends at code 32 with 15 mV, and
+       runs in 128 s instead of 45 s.
+   * - The stability bench reached only the two end states of the
+       release.
+     - With the gate driver, VMOSR switches the chain gates between reset
+       and recording within 5 mV, so fixed VMOSR levels no longer fall on
+       the ramp.
+     - The bench holds the chain gates at fractions of the replica gate
+       voltage. The worst LNA margin lies near a quarter of the ramp.
+   * - No loop could be opened on the extracted VGA.
+     - The extraction renumbers devices, and the breaks named them.
+     - Breaks select the devices by the net on their gate.
+   * - A second operating point by source stepping failed on every cmrr
+       sample at tt.
+     - In an op, source stepping does not scale the PWL sources of VDD
+       and VMOSR.
+     - The second solve is the initial solution of a short transient with
+       source stepping alone.
+   * - That second solve stopped with a time step too small at one gain of
+       the stability bench at tt.
+     - Its transient of 2 ps, with 1 ps steps, met trouble at the first
+       step on the drain of an input device.
+     - A transient of 20 ps with 10 ps steps.

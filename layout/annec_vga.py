@@ -338,7 +338,7 @@ def placement(devices):
     analog_p = (single("XMB0_1", "XMB0_2", "XMB1_1", "XMB1_2", "XMB3", "XMB6",
                        "XMCT_1", "XMCT_2")
                 + [("XMC1", 2), ("XMC2", 2), ("XMC2", 2), ("XMC1", 2)]
-                + interleave(numbered("XMPA", 9), numbered("XMPB", 9))
+                + interleave(numbered("XMPA", 10), numbered("XMPB", 10))
                 + single("XMCA", "XMCB")
                 + interleave(numbered("XM7A_", 10), numbered("XM7B_", 10)))
     analog_n = (single("XMB2", "XMB4", "XMB5", "XMCM_1", "XMCM_2", "XMCD_1", "XMCD_2",
@@ -361,7 +361,7 @@ def placement(devices):
 UNIT_LENGTH = 30.0       # 10 kOhm unit
 NULLING_LENGTH = 45.0    # Miller zero resistor
 MILLER_SIDE = 33.0       # 2.2 pF
-BYPASS_SIDE = 11.0       # centre bypass, about 0.25 pF
+BYPASS_SIDE = 15.5       # centre bypass, about 0.5 pF
 
 
 def ladder_units():

@@ -70,6 +70,12 @@ specification from the project's own benches at the typical, slow and fast
 corners. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
+Two configurations are signed off. `signoff/annec.toml` holds the channel
+rows, with every block a schematic except the VGA, whose extracted layout
+is simulated. `signoff/annec_vga.toml` holds the drawn VGA core alone:
+DRC in Magic and the kit's KLayout deck, LVS, and its gain steps on the
+extracted netlist.
+
 ## 3. Use
 
 Two commands set everything up on a fresh machine with the SKY130 kit,
@@ -78,7 +84,9 @@ ngspice 45, Verilator and `signoff`:
 | Command | What it does |
 |---|---|
 | `make demo` | builds the calibration logic, runs the spike train at tt and writes `doc/plots/spikes.png` |
-| `make test` | runs the unit tests, prints the open items and runs `signoff run signoff/annec.toml` with its wall time |
+| `make layout` | draws the VGA core into `build/gds/annec_vga.gds` |
+| `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time |
+| `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 
 `make test` is what continuous integration runs (`.ci/run`). While designing,
 one bench at one corner is run with
@@ -89,9 +97,11 @@ one bench at one corner is run with
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top `annec_channel` |
+| `layout/` | klayout.db script of the drawn VGA core |
 | `rtl/` | calibration logic `annec_cal` and its d_cosim wrapper |
 | `benches/` | one ngspice deck a row of the specification, and shared fragments in `include/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tools/` | loop-break runner of the stability bench, plot and table scripts |
-| `tests/` | unit tests of the project's measurement code, with their cases |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `crossings/` | configuration of the crossing corners, run outside CI |
+| `tools/` | loop-break runner of the stability bench, crossings runner, plot and table scripts |
+| `tests/` | unit tests of the project's measurement code, with their cases, and the planted faults |
 | `doc/` | datasheet, design review, design failures and plots |
