@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------
-XMB0_1     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ 1 uA master, lvt holds IB near 1 V or above
-XMB0_2     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMB1_1     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ 1 uA
-XMB1_2     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMB0_1     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 1 uA master, lvt holds IB near 1 V or above
+XMB0_2     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMB1_1     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 1 uA
+XMB1_2     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMB2     VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ tail master, 1 uA
-XMB3     VBNC  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA
+XMB3     VBNC  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 0.5 uA
 XMB4     VBNC  VBNC  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=8     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ long diode sets sink Vds near 0.2 V
 XMB5     VBPC  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA
 XMB6     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode sets source Vsd near 0.35 V
@@ -39,10 +39,10 @@ XM2B     FB    FBP   S2    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2
 XM3A     FA    TRP   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
 XM3B     FB    TRN   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
 
-* folded branches, 4.1 uA sources and 1.4 uA cascodes
-* The lvt current per width falls with width, so every source is built from equal fingers.
-* Their mismatch set the VGA offset (218 mV sigma at the output at 30 dB with W/L = 1/2
-* fingers), so each finger has 8 um2 of gate.
+* folded branches, 4.5 uA sources and 1.75 uA cascodes
+* The lvt current per width falls with width, so every source on IB, its master
+* included, is built from the same W/L = 2/4 finger. The sources set most of the VGA
+* offset (218 mV sigma at the output at 30 dB with 1/2 fingers), hence 8 um2 a finger.
 XMPA1    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPA2    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPA3    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -52,7 +52,6 @@ XMPA6    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0
 XMPA7    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPA8    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPA9    FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPA10   FA    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPB1    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPB2    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPB3    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -62,7 +61,6 @@ XMPB6    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0
 XMPB7    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPB8    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMPB9    FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPB10   FB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMCA     O1A   VBPC  FA    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMCB     O1B   VBPC  FB    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMNA     O1A   VBNC  KA    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -87,8 +85,8 @@ XMSB7    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0
 * Common-mode feedback
 * ----------------------------------------------------------------------
 * The sense side feeds the sink master, so the loop closes through both stages.
-XMCT_1     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMCT_2     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCT_1     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMCT_2     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC1     CMC   CTR   CT    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ low Vsg leaves the tail saturated at 1.71 V and 0 C
 XMC2     CMD   VCM   CT    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMCM_1     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ sinks at 3.5 times
@@ -101,26 +99,26 @@ XMCD_2     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad
 * ----------------------------------------------------------------------
 XM6A     OUTP  O1A   VSS   VSS  sky130_fd_pr__nfet_01v8     w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58   $ 5 uA, gm near 100 uS
 XM6B     OUTN  O1B   VSS   VSS  sky130_fd_pr__nfet_01v8     w=10    l=1     ad=2.9    as=2.9    pd=20.58  ps=20.58
-XM7A_1     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ fixed 5 uA load
-XM7A_2     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_3     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_4     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_5     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_6     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_7     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_8     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_9     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7A_10     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_1     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_2     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_3     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_4     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_5     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_6     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_7     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_8     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_9     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XM7B_10     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XM7A_1     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ fixed 5 uA load
+XM7A_2     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_3     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_4     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_5     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_6     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_7     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_8     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_9     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7A_10     OUTP  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_1     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_2     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_3     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_4     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_5     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_6     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_7     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_8     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_9     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XM7B_10     OUTN  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Miller compensation, 2.2 pF for 1.5 MHz at 0 dB
 XRZA    O1A   ZA    VSS  sky130_fd_pr__res_high_po w=1 l=45  $ near (1 + CL/Cc)/gm6

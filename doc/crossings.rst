@@ -46,7 +46,7 @@ is a miss.
      - passband
      - cross_slow_cold
      - band_high
-     - 1.731e+04 Hz
+     - 1.74e+04 Hz
      - at least 10000 Hz
      - met
    * - LNA
@@ -60,7 +60,7 @@ is a miss.
      - passband
      - cross_slow_rc_low
      - band_low
-     - 0.2241 Hz
+     - 0.2259 Hz
      - at most 1 Hz
      - met
    * - LNA
@@ -102,28 +102,28 @@ is a miss.
      - dac_range
      - cross_slow_cold
      - dac_range
-     - 0.1755
+     - 0.2403
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_fast_hot_low
      - dac_range
-     - 0.1032
+     - 0.1761
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_slow_rc_low
      - dac_range
-     - 0.1899
+     - 0.2828
      - sigma at most 0.25
-     - met
+     - missed
    * - DAC
      - dac_range
      - cross_fast_rc_high
      - dac_range
-     - 0.08991
+     - 0.1521
      - sigma at most 0.25
      - met
    * - Comparator
@@ -158,29 +158,29 @@ is a miss.
      - startup
      - cross_slow_cold
      - startup
-     - no figure
+     - 5.144 us
      - at most 100 us
-     - missed
+     - met
    * - Bias
      - startup
      - cross_fast_hot_low
      - startup
-     - 11.23 us
-     - at most 100 us
-     - met
-   * - Bias
-     - startup
-     - cross_slow_rc_low
-     - startup
      - no figure
      - at most 100 us
      - missed
    * - Bias
      - startup
-     - cross_fast_rc_high
+     - cross_slow_rc_low
      - startup
-     - 15.52 us
+     - 4.652 us
      - at most 100 us
      - met
+   * - Bias
+     - startup
+     - cross_fast_rc_high
+     - startup
+     - no figure
+     - at most 100 us
+     - missed
 
-Run of 2026-12-20 on commit d3a7d00 by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.
+Run of 2026-12-21 on commit 7a34185 by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.

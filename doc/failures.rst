@@ -139,18 +139,21 @@ the block alone, channel-level ones on the sign-off benches.
        a side) set most of the VGA offset: 218 mV sigma at the output at
        30 dB over 20 seeds of the VGA alone, against 125 mV with four
        times their area. The first cut's 0.21 was a lucky draw of 10.
-     - Ten fingers of W/L = 2/4 a side (124 mV sigma). The channel's
-       dac_range then reads 0.20 at fast_hot.
+     - Every lvt source on IB, its master included, built from W/L = 2/4
+       fingers (148 mV sigma for the VGA alone).
    * - VGA common-mode margin of 60.5 degrees at fast_hot and 30 dB with
        the larger sources.
-     - Their drains add capacitance on the folded nodes, and the branch
-       current fell from 4.25 uA to 4.1 uA with W = 2 fingers.
-     - A 0.5 pF centre bypass in place of 0.25 pF (64.5 degrees).
-   * - With eleven source fingers, the VGA output common mode sat 30 mV
-       below VCM at ss, 1.71 V and 0 C with typical passives, a crossing
-       that the startup bench found.
-     - The extra branch current left the CMFB sinks out of range.
-     - Ten fingers, which keep the common mode within 0.1 mV there.
+     - Their drains add capacitance on the folded nodes.
+     - A 0.5 pF centre bypass in place of 0.25 pF (65.2 degrees).
+   * - With sources of W/L = 2/4 under a master of 1/2, the VGA output
+       common mode sat 30 mV below VCM at ss, 1.71 V and 0 C with eleven
+       fingers, and 35 mV above it at ff and 70 C with ten. The startup
+       bench found both at the crossings.
+     - The current ratio of two finger shapes moves over the corners, and
+       the CMFB sinks ran out of range.
+     - Master and sources of the same finger. The common mode of the VGA
+       alone stays within 4 mV of VCM at the three corners and the four
+       crossings.
 
 3. Comparator and bias
 ================================================================

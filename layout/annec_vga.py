@@ -338,7 +338,7 @@ def placement(devices):
     analog_p = (single("XMB0_1", "XMB0_2", "XMB1_1", "XMB1_2", "XMB3", "XMB6",
                        "XMCT_1", "XMCT_2")
                 + [("XMC1", 2), ("XMC2", 2), ("XMC2", 2), ("XMC1", 2)]
-                + interleave(numbered("XMPA", 10), numbered("XMPB", 10))
+                + interleave(numbered("XMPA", 9), numbered("XMPB", 9))
                 + single("XMCA", "XMCB")
                 + interleave(numbered("XM7A_", 10), numbered("XM7B_", 10)))
     analog_n = (single("XMB2", "XMB4", "XMB5", "XMCM_1", "XMCM_2", "XMCD_1", "XMCD_2",
