@@ -46,7 +46,7 @@ is a miss.
      - passband
      - cross_slow_cold
      - band_high
-     - 1.74e+04 Hz
+     - 1.727e+04 Hz
      - at least 10000 Hz
      - met
    * - LNA
@@ -60,7 +60,7 @@ is a miss.
      - passband
      - cross_slow_rc_low
      - band_low
-     - 0.2259 Hz
+     - 0.2241 Hz
      - at most 1 Hz
      - met
    * - LNA
@@ -102,28 +102,28 @@ is a miss.
      - dac_range
      - cross_slow_cold
      - dac_range
-     - 0.2403
+     - 0.1558
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_fast_hot_low
      - dac_range
-     - 0.1761
+     - 0.1324
      - sigma at most 0.25
      - met
    * - DAC
      - dac_range
      - cross_slow_rc_low
      - dac_range
-     - 0.2828
+     - 0.1833
      - sigma at most 0.25
-     - missed
+     - met
    * - DAC
      - dac_range
      - cross_fast_rc_high
      - dac_range
-     - 0.1521
+     - 0.1153
      - sigma at most 0.25
      - met
    * - Comparator
@@ -165,22 +165,22 @@ is a miss.
      - startup
      - cross_fast_hot_low
      - startup
-     - no figure
+     - 11.23 us
      - at most 100 us
-     - missed
+     - met
    * - Bias
      - startup
      - cross_slow_rc_low
      - startup
-     - 4.652 us
+     - 4.65 us
      - at most 100 us
      - met
    * - Bias
      - startup
      - cross_fast_rc_high
      - startup
-     - no figure
+     - 15.52 us
      - at most 100 us
-     - missed
+     - met
 
-Run of 2026-12-21 on commit 7a34185 by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.
+Run of 2026-12-21 on commit 12f57ba with local changes by ``make crossings``, which calls ``signoff sim crossings/annec_crossings.toml BENCH --corner CROSSING`` for each row.

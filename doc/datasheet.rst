@@ -95,58 +95,48 @@ sets the resistance of the pseudo-resistors. The release takes the same
 4. Characteristics
 ================================================================
 
-The figures below come from the sign-off run of commit 5ad9f00
-(`signoff run signoff/annec.toml`, 2026-12-20), on the schematic with
-estimated wire loads. No block is drawn yet. Mismatch rows take 10 fixed
-seeds (25 for the comparator). A dash means that the corner's operating
-point check failed, so the bench printed no figure.
+The figures below come from the sign-off run of .ci/run on a clean clone
+of commit 12f57ba (`signoff run signoff/annec.toml`, 2026-12-21). Each
+is the worst over its runs at that corner: over the six gain codes for
+the margins, over gain codes 0 and 5 for noise and the band edges, and
+over 10 fixed seeds for the offsets (the largest magnitude) and the DAC
+range (its sigma), 25 for the comparator. The netlist column says what
+was simulated: channel rows run the extracted VGA with every other block
+as a schematic, the gain steps run the extracted VGA alone, and the
+comparator runs its schematic alone. A dash marks a row that the
+specification gives at tt only.
 
-========================  ============  ============  ============  ============
-Row                       Limit         tt            slow_cold     fast_hot
-========================  ============  ============  ============  ============
-Noise, 300 Hz to 10 kHz   <= 5 uVrms    3.55          \-            4.10
-Noise, 1 Hz to 300 Hz     <= 10 uVrms   1.92          \-            10.6
-THD, 1 Vpp, 30 dB         <= -40 dB     -67.2         \-            -59.0
-Lower band edge           <= 1 Hz       0.14          \-            56.7
-Upper band edge           >= 10 kHz     14600         \-            16250
-Gain steps                6 +/- 0.5 dB  6.011..6.020  6.010..6.020  6.011..6.020
-LNA margin                >= 60 deg     75.4          \-            70.0
-LNA CMFB margin           >= 60 deg     101.1         \-            92.4
-VGA margin                >= 60 deg     85.2          87.7          82.7
-VGA CMFB margin           >= 60 deg     74.3          73.0          71.6
-Start-up                  <= 100 us     5.5           1.4..22.5     22.5
-Offset after calibration  <= 30 mV      156.9         4017          83.0
-Offset before trim        printed       448.1         436.7         441.8
-DAC range, sigma          <= 0.25       0.18..0.21    0.18..0.21    0.21
-Comparator offset, sigma  <= 3 mV       1.58          1.47          1.91
-CMRR at 1 kHz             >= 60 dB      44.0          not           run
-Power                     <= 100 uW     67.3          not           run
-Spike train gain error    +/- 1 dB      +0.03         not           run
-Function gain error       +/- 1 dB      +0.06         -0.06         -1.38
-========================  ============  ============  ============  ============
+==========================  ==============  ============  ============  ============  ==========
+Row                         Limit           tt            slow_cold     fast_hot      Netlist
+==========================  ==============  ============  ============  ============  ==========
+Noise, 300 Hz to 10 kHz     <= 5 uVrms      3.00          2.88          3.22          channel
+Noise, 1 Hz to 300 Hz       <= 10 uVrms     1.90          1.88          1.94          channel
+THD, 1 Vpp, 30 dB           <= -40 dB       -67.5         -66.0         -68.7         channel
+Lower band edge, Hz         <= 1 Hz         0.17          0.16          0.84          channel
+Upper band edge, kHz        >= 10 kHz       17.0          15.7          18.6          channel
+Gain steps, dB              6 +/- 0.5 dB    6.011..6.020  6.009..6.020  6.011..6.020  extracted
+LNA margin                  >= 60 deg       78.3          81.4          72.5          channel
+LNA CMFB margin             >= 60 deg       100.1         110.1         90.1          channel
+VGA margin                  >= 60 deg       78.9          79.8          77.0          channel
+VGA CMFB margin             >= 60 deg       69.0          72.3          65.2          channel
+Start-up, us                <= 100 us       10.0          5.7           10.7          channel
+Offset after calibration    <= 30 mV        24.9          21.2          19.9          channel
+Offset before trim          printed         297           309           291           channel
+DAC range, sigma            <= 0.25         0.143         0.137         0.154         channel
+Comparator offset, sigma    <= 3 mV         1.58          1.47          1.91          schematic
+CMRR at 1 kHz               >= 60 dB        38.3          \-            \-            channel
+Power, uW                   <= 100 uW       69.0          \-            \-            channel
+Spike train gain error      +/- 1 dB        +0.14         \-            \-            channel
+Function gain error         +/- 1 dB        +0.14         -0.06         -0.05         channel
+==========================  ==============  ============  ============  ============  ==========
 
-The gain steps, start-up and the DAC range are given as the span over
-their runs. CMRR, power and the spike train are specified at tt only.
-The margins of the LNA are the worst over VMOSR at VSS, along the
-release ramp and at the nominal value.
+The LNA margins are the worst over reset and six states along the
+release ramp. CMRR is a stretch row of the specification and misses at
+38.3 dB. Its cause was not studied in this run.
 
-The rows that miss, and the reasons, are listed in signoff/pending. They
-share one cause. At a fixed VMOSR the conduction of the off
-pseudo-resistors moves by about four decades between slow_cold and
-fast_hot. At 1.1 V it holds the LNA inputs within 1.5 mV of the output
-common mode at tt, but at slow_cold the chain conducts no more than the
-simulator's gmin across its junctions and the inputs drift off, while at
-fast_hot it conducts enough to raise the lower band edge to 57 Hz.
-
-The offset after calibration misses for two further reasons. The output
-moves by up to 62 mV when VMOSR is released, whatever the ramp rate,
-while the search itself leaves at most 10 mV. The long-term drift at
-the nominal VMOSR, with the P-side wells leaking a tenth more, adds up to
-129 mV at tt.
-
-The measured current at tt is 37.4 uA from VDD with the bias current
-included. Block currents from block benches at tt are 9.8 uA for the LNA,
-22.7 uA for the VGA and 4.05 uA for the DAC, each with its 1 uA of bias.
+The measured current at tt is 38.3 uA from VDD with the bias current
+included. Power rose from 67.3 uW in the first cut to 69.0 uW with the
+gate driver of the LNA.
 
 5. Blocks
 ================================================================
@@ -188,39 +178,51 @@ low. Threshold and temperature move the replica and the chains together.
 The chain resistance below is the sum of 1/gds of the four N-side
 devices at their operating point, without the junctions to the well,
 from the passband bench at gain 5 (run named in section 4). The
-resistance that the lower band edge implies, 1/(2 pi f Cf), is given
-beside it. At 70 C the junctions dominate.
+resistance that the lower band edge implies, 1/(2 pi f Cf) with the
+nominal Cf of 90.6 fF, is given beside it. At 70 C the junctions to the
+well dominate.
 
-CHAIN_TABLE
+===========  ===================  ===================  ==================
+Corner       From the devices     From the band edge   Lower band edge
+===========  ===================  ===================  ==================
+tt           10.2 TOhm            10.3 TOhm            0.17 Hz
+slow_cold    8.8 TOhm             10.7 TOhm            0.16 Hz
+fast_hot     13.6 TOhm            2.1 TOhm             0.84 Hz
+===========  ===================  ===================  ==================
+
 5.2 VGA
 ----------------------------------------------------------------
 
 The first stage is a folded cascode summing three NMOS pairs: port 1
 from the LNA and port 2 from the ladder taps (w = 8, l = 2, 1 uA a
 device), and port 3 from the DAC (w = 1.2, l = 8, gm/Id near 9, 0.3 of
-the port 1 transconductance). The second stage is a 5 uA common-source
-stage a side with 2.2 pF Miller capacitors and 14 kOhm nulling resistors.
+the port 1 transconductance). The folded branches are fed by nine
+pfet_01v8_lvt fingers of W/L = 2/4 a side, 4.5 uA in all, and every other
+source on IB, the master included, uses the same finger, so that the
+ratios hold over the corners. The area of these sources sets most of the
+VGA offset. The second stage is a 5 uA common-source stage a side with 2.2 pF Miller capacitors and 14 kOhm nulling resistors.
 A ladder of 64 res_high_po units of 10.1 kOhm runs from OUTP to OUTN, and
 transmission gates select the taps 32, 16, 8, 4, 2 or 1 units from the
 centre through a decoder of transistors. The CMFB amplifier compares the
 ladder centre with VCM and drives the first-stage sinks, so that one
-common-mode loop runs through both stages. A 0.25 pF MIM from each
+common-mode loop runs through both stages. A 0.5 pF MIM from each
 output to the ladder centre holds the common-mode margin at high gain.
 
 The VGA core is drawn by layout/annec_vga.py (`make layout`) and
-occupies 209.6 um by 192.4 um (40,319 um2). The three input pairs are
+occupies 299.6 um by 194.2 um (58,170 um2). The three input pairs are
 split into half-width fingers that share one centroid, the CMFB pair is
 laid out ABBA, and the ladder alternates P and N units with two dummies
 at each end. Wires run on computed met1 tracks in channels between the
 device rows, with met2 stubs and side spines, and no router. Every
 channel figure in section 4 simulates the netlist that Magic extracts
-from this drawing, with its wiring capacitance of 2.29 pF in all.
+from this drawing, with its wiring capacitance of 2.59 pF in all.
 
 .. image:: plots/annec_vga_layout.png
    :width: 60%
 
 The linear output range, where THD reaches -40 dB, was measured at tt on
-the VGA alone: about 0.5 Vpp differential at code 0, between 0.5 and
+the first cut's VGA schematic alone, and was not rerun on the drawn VGA:
+about 0.5 Vpp differential at code 0, between 0.5 and
 1 Vpp at code 1, and above 1 Vpp from code 2 upwards.
 
 5.3 DAC
@@ -231,7 +233,8 @@ self-cascodes of w = 1, l = 1 are grouped as binary bits and steered by
 TRIM to one of two 30 kOhm res_high_po loads returning to VCM. A 64th
 unit is steered to the N load while HALF is high. The unit current is
 47.6 nA, one twenty-first of the 1 uA bias. The half range referred to
-port 1 is 27.7 mV at tt.
+port 1, the output half range over the VGA gain of 30 dB, is about
+27 mV at tt and 25 mV at fast_hot.
 
 5.4 Comparator
 ----------------------------------------------------------------

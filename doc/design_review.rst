@@ -4,10 +4,12 @@ Annec design review
 
 The plan of the channel was reviewed before design by readers who had
 only the requirements and the plan, and who worked concrete cases by
-hand. A second reading of the plan added three cases. This page keeps
-every finding, the fix that the plan or the design carries, and the row
-or run that covers it. Figures are schematic figures from the sign-off
-run named in section 3.
+hand. A second reading of the plan added three cases, and a review of
+the first transistor cut added seven more. This page keeps every
+finding, the fix that the plan or the design carries, and the row or run
+that covers it. Today's figures come from the sign-off run named in
+section 4. Channel figures simulate the extracted VGA with every other
+block as a schematic.
 
 1. First review
 ================================================================
@@ -31,58 +33,69 @@ The table below lists the findings of the first review.
      - fatal
      - Input pair and pseudo-resistors in pfet_01v8_lvt.
      - band_high and function at slow_cold, and the LNA input check in
-       every bench with the LNA. Today band_high is 14.6 kHz at tt and 16.3 kHz at fast_hot and function is -0.06 dB at slow_cold. At slow_cold and the nominal VMOSR the input check fails (inputs 19 mV to 1.24 V off), which is listed under the pseudo-resistor bias.
+       every bench with the LNA. Today band_high is 15,660 Hz and
+       function -0.06 dB at slow_cold, and the input check passes
+       at every corner.
    * - R2
      - noise_ap at fast_hot: the flicker of a 100 um2 pfet put the first
        noise budget above 5 uVrms, and the NMOS loads were missing.
      - serious
-     - Input devices of 400 um2 (w = 100, l = 4), Cs = 10 pF, loads of
-       three 20 um gates in series.
-     - noise_ap at every corner. Today 3.55 uVrms at tt and 4.10 uVrms at fast_hot. slow_cold fails its input check.
+     - Input devices of 400 um2 (now w = 200, l = 2), Cs = 10 pF, loads
+       of three 20 um gates in series.
+     - noise_ap at every corner. Today 3.00 uVrms at tt,
+       2.88 at slow_cold and 3.22 at fast_hot (gain 5).
    * - R3
      - band_low at fast_hot: gmin of 1e-12 S across each junction and
        the junction leakage shunted a pseudo-resistor that needs more
        than 1.6 TOhm.
      - fatal
-     - Cf near 100 fF (90.6 fF), four-device stacks with each well on
-       its own source and its junctions drawn, gmin = 1e-15 S in every
-       bench with the LNA.
-     - band_low at fast_hot, raw offset at fast_hot. Today band_low is 0.14 Hz at tt and 56.7 Hz at fast_hot, a miss listed in pending. At a fixed VMOSR the chain resistance moves by about four decades over the corners.
+     - Cf near 100 fF (90.6 fF), four-device chains with their junctions
+       drawn, gmin = 1e-15 S in every bench with the LNA. The chains are
+       now biased by the replica driver of C1.
+     - band_low at every corner. Today 0.17 Hz at tt,
+       0.16 Hz at slow_cold and 0.84 Hz at fast_hot.
    * - R4
      - VGA operating point: a CMFB that drove only the second-stage
        loads left the folded-cascode outputs free to run to a rail.
      - fatal
      - The CMFB amplifier drives the first-stage sinks, so one
        common-mode loop runs through both stages.
-     - startup and pm_vga_cmfb at every gain. Today startup is 22.5 us at worst (limit 100 us) and pm_vga_cmfb 71.6 deg at worst.
+     - startup and pm_vga_cmfb at every gain. Today startup is
+       10.7 us at worst (limit 100 us) and pm_vga_cmfb
+       65.2 deg at worst.
    * - R5
      - dac_range at fast_hot: the DAC half range fell below four sigma
        of the untrimmed offset with res_high_po 13% low, and port 3 was
        missing from the offset budget.
      - serious
-     - Half range of at least 20 mV at port 1 (27.7 mV at tt), port 3
-       at gm/Id of about 9, range taken from codes 0 and 63.
-     - dac_range at every corner. Today the sigma of raw_to_range is 0.21 at worst (fast_hot), against 0.25.
+     - Half range of at least 20 mV at port 1, port 3 at gm/Id of about
+       9, range taken from codes 0 and 63. The VGA's folded sources were
+       later enlarged, because they had set most of the offset.
+     - dac_range at every corner. Today the sigma of raw_to_range is
+       0.154 at worst (fast_hot), against 0.25.
    * - R6
      - offset_trim at slow_cold: a sign-only search leaves up to one
        step, and binary carries add their own error.
      - serious
      - HALF adds half a step during the search, DAC units of 20 um2.
-     - offset_trim at every corner. Today the residual held after the search is within 10.1 mV (tt), 18.6 mV (slow_cold) and 11.1 mV (fast_hot), but offset_trim misses for the reasons of R7 and S1.
+     - offset_trim at every corner. Today the residual before the
+       release is within 16.3 mV over all 30 samples.
    * - R7
      - function and offset_trim: a search right after the VMOSR release
        trims a pedestal that decays over seconds.
      - serious
-     - The search runs with VMOSR at VSS and VMOSR then ramps to its
-       nominal value over 20 us.
-     - offset_trim after the release ramp in the calibration bench.
-       The case still holds in part. The release moves the output by up to 62 mV at tt for ramps of 20 us, 100 us and 400 us alike, so offset_trim misses (156.9 mV at tt) and is listed in pending.
+     - The search runs with VMOSR at VSS, and the pseudo-resistor gates
+       then ramp to their recording bias over about 70 us.
+     - offset_trim after the release in the calibration bench. Today
+       24.9 mV at worst (tt sample 2), against 30 mV.
    * - R8
      - Gain code 0 at 1 Vpp: each DDA port sees the whole output swing
        and compresses beyond about 0.2 Vpp.
      - serious
      - The datasheet states the linear range at each gain.
-     - thd at maximum gain. Today thd is -67.2 dB at tt and -59.0 dB at fast_hot. The linear range is about 0.5 Vpp at code 0 and above 1 Vpp from code 2 (VGA bench at tt).
+     - thd at maximum gain. Today thd is -66.0 dB at worst
+       (slow_cold). The linear range per gain is from the VGA block
+       bench of the first cut and was not rerun on the drawn VGA.
    * - R9
      - power at tt with CKC low from the start: the NAND latch keeps its
        symmetric operating point in a noiseless transient.
@@ -91,7 +104,8 @@ The table below lists the findings of the first review.
        afterwards. Small-signal benches hold the latch in the state a
        pulse leaves.
      - power, and the latch state printed by the calibration bench.
-       Today power is 67.3 uW and the latch reads within 5 mV of a rail after the pulse in every transient bench.
+       Today power is 69.0 uW and every transient bench finds the
+       latch at a rail after the pulse.
    * - R10
      - The whole sign-off run: the CPU table left out the planted faults,
        and a function bench that waits for the LNA after release would
@@ -99,7 +113,9 @@ The table below lists the findings of the first review.
      - serious
      - function, spikes and calibration start from the operating point
        with VMOSR at VSS and run the logic clock only during the search.
-     - .ci/run prints the wall time of the sign-off run. Today the whole sign-off run takes 986 s on 8 cores.
+     - .ci/run prints the wall time of each sign-off run. Today 36 s for
+       the drawn VGA and 1,467 s for the channel, three planted faults
+       included.
 
 2. Second review
 ================================================================
@@ -122,11 +138,11 @@ The table below lists the three cases of the second reading.
        the channel output by tens of mV over R Cf, far beyond any
        transient.
      - serious
-     - Every pseudo-resistor well carries the kit's well junction with
-       its drawn area. The calibration bench adds the drift between
-       operating points at VSS and at the nominal VMOSR, with a tenth more
-       well area on the P side, to the transient residual.
-     - offset_trim. The case holds: the drift at the nominal VMOSR reaches 129 mV at tt, and offset_trim is listed in pending.
+     - Every chain well carries the kit's well junction with its drawn
+       area, and each well now sits on its own side's LNA output (C3).
+     - offset_trim, with the P-side well leaking a tenth more than its
+       kit junction from the reset operating point on. Today
+       24.9 mV at worst.
    * - S2
      - pm_lna in reset and calibration: with VMOSR at VSS the turned-on
        pseudo-resistor puts a pole near 20 kHz and leaves about 10
@@ -134,8 +150,8 @@ The table below lists the three cases of the second reading.
      - serious
      - The output load capacitor of the LNA has 0.86 MOhm of res_high_po
        in series, a zero near 60 kHz.
-     - pm_lna, taken as the worst margin at VMOSR = VSS, on the release
-       ramp and at the nominal value. Today pm_lna is 75.4 deg at tt and 70.0 deg at fast_hot, worst on the ramp (about 0.5 V). slow_cold fails at the nominal VMOSR.
+     - pm_lna, the worst margin over reset and six states along the
+       release. Today 72.5 deg at worst (fast_hot).
    * - S3
      - The search took one decision a bit while the noise check assumed a
        majority of three. VGA and DAC noise at the output is about
@@ -146,11 +162,111 @@ The table below lists the three cases of the second reading.
      - The model's noise check is not built yet and stands in the
        pending list.
 
-3. Figures
+3. Review of the first cut
 ================================================================
 
-Every figure above is a schematic figure from the sign-off run of commit
-5ad9f00 (`signoff run signoff/annec.toml`, 2026-12-20), except the linear
-range of R8 and the ramp trials of R7, which come from the VGA block
-bench and from the calibration deck of sample 3 at tt rerun with longer
-ramps.
+The first transistor cut was reviewed after it landed, from its
+sign-off run, its netlists and logs and one calibration sample probed
+around the release. The table below lists its seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, today's figure
+   * - C1
+     - Pseudo-resistor gates on a fixed VMOSR of 1.1 V: the chains' off
+       conduction moved by about four decades over the corners. band_low
+       was 56.7 Hz at fast_hot, and at slow_cold the LNA inputs sat up to
+       1.24 V off, so noise, THD, pass band and the margins had no
+       slow_cold figure.
+     - fatal
+     - A gate driver from a replica of the chain device, 1024 units on
+       VCM that carry a current taken from IB. VMOSR only selects reset
+       or recording.
+     - band_low, band_high, noise_ap, thd and pm_lna at every corner.
+       Today band_low is 0.84 Hz at worst and every LNA row
+       has a figure at every corner. Chain resistance 10.2,
+       8.8 and 13.6 TOhm at tt, slow_cold and fast_hot.
+   * - C2
+     - Replica current sized at fast_hot: the chain is 4 Ut / I_F and
+       lowest at 0 C, so it would give 1.23 Hz at slow_cold. A replica
+       that carries the reset current cannot pull the gates to VSS in
+       the start-up time.
+     - serious
+     - I_F sized at slow_cold. Junction sidewall conductance at 70 C
+       took the margin, so the unit current is about 15 fA. The reset has its own nfet switch to VSS.
+     - band_low at slow_cold and fast_hot, startup. Today band_low is
+       0.16 Hz at slow_cold and 0.84 Hz at fast_hot against 1 Hz,
+       and startup 10.7 us at worst.
+   * - C3
+     - Well leakage through the TOhm chains: each well on its own source
+       leaked 10.7 fA at 70 C through the chain, 40 mV or more from
+       output to OTA gate, and a tenth more leakage on one side drifted
+       the output by up to 129 mV at tt.
+     - fatal
+     - Each chain in one well on its own side's LNA output. The return
+       drains are gone.
+     - offset_trim at every corner with unequal well leakage, and the
+       input check at fast_hot. Today offset_trim is 24.9 mV at worst.
+       The old drift between operating points read -0.16 mV to
+       +0.18 mV on eight tt samples of earlier versions of this LNA, so
+       the bench no longer adds it.
+   * - C4
+     - A search in the recording state trims noise and spikes, and the
+       release moved the trimmed output by 7 mV to 64 mV at tt.
+     - serious
+     - The search stays in reset. The release pedestal was traced to the
+       channel charge of the chains as they turn off, left on Cf in
+       proportion to the gate slope, and is cut by a current-limited
+       gate ramp of about 70 us.
+     - offset_trim after the release at every corner, with offset_raw
+       beside it. Today the release moves the output by 12.6 mV at
+       worst, and offset_raw spans 18.9 mV to 308.6 mV.
+       The model's run over many seeds with noise and a spike is not
+       built yet.
+   * - C5
+     - Input pair and cascode shared 0.33 V at fast_hot, leaving the LNA
+       at 37.6 dB and function at -1.38 dB.
+     - serious
+     - Reverse body bias of the pair from a well at VDD, with W/L 200/2,
+       and an operating-point check of the pair's and cascode's
+       drain-source margins.
+     - function at fast_hot and the margin check in every bench with
+       the LNA. Today function is -0.05 dB at fast_hot, with a
+       pair margin of 91 mV to 120 mV and a cascode margin of 100 mV to
+       368 mV over every bench with the LNA. The crossing at fast
+       and hot with 1.71 V holds the LNA's pass band (0.69 Hz).
+   * - C6
+     - Devices written with m drew one unit's mismatch, four times too
+       much for the LNA loads.
+     - serious
+     - Every device with m carries mult of the same value.
+     - dac_range and offset_raw at every corner. Today dac_range is
+       0.154 at worst.
+   * - C7
+     - Operating points at the nominal VMOSR depended on the solver's
+       path: one sample read -40.2 mV and +10.5 mV under two settings, and
+       5 of 10 tt samples converged only through the transient fallback.
+     - serious
+     - An LNA whose DC state the chains set, and a second solve by
+       source stepping alone in every bench that takes a figure from an
+       operating point at the nominal VMOSR, which fails the bench when
+       an output moves by more than 1 mV.
+     - The op checks, and no transient-fallback note in the sign-off
+       run. Today the second solve agrees within 0.75 mV.
+
+4. Figures
+================================================================
+
+Every figure of today comes from the sign-off runs of .ci/run on a clean
+clone of commit 12f57ba (2026-12-21), both configurations. The channel
+run took 1,467 s, with the crossings running beside it for its first
+nine minutes. The crossing figure of C5 comes from `make crossings` on
+the same commit (doc/crossings.rst). The failing cases quote the first
+cut's sign-off run of commit 5ad9f00 and, for C4, the release probes
+made on the calibration deck at tt while the gate ramp was chosen.

@@ -33,7 +33,10 @@ def main(argv):
     stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime).strftime("%Y-%m-%d")
     run = (f"The table below was copied by `make table` from the run `signoff run "
            f"signoff/annec.toml` of {stamp} on commit {commit()}. The status column says "
-           f"whether each figure comes from the schematic, an extracted layout or the model.")
+           f"whether each figure comes from the schematic, an extracted layout or the model. "
+           f"Channel rows simulate the extracted VGA with every other block as a schematic, "
+           f"which the status column counts as the schematic. The gain steps are taken on the "
+           f"extracted VGA alone.")
     head, rest = readme.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     readme_path.write_text(f"{head}{BEGIN}\n{run}\n\n{table}\n{END}{tail}")
