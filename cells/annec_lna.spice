@@ -164,7 +164,7 @@ XMSD   gpr       rst      VSS       VSS      sky130_fd_pr__nfet_01v8     w=1    
 * The chain gates rise from VSS to the replica gate at 5 nA into 0.3 pF,
 * about 70 us, because the channel charge that the chains still hold as
 * they turn off is left on Cf, and its unequal part grows with the slope.
-* At tt a step here moved the trimmed output by up to 120 mV and a
+* At tt a step here moved the trimmed output by up to 126 mV and a
 * 20 us ramp by up to 17 mV.
 XMGN5  ramp_b    gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMRPD  ramp_b    ramp_b   vgate     VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
