@@ -10,7 +10,7 @@ CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout unit signoff test demo table pending crossings clean
+.PHONY: all rtl layout unit signoff test demo table pending crossings records plots clean
 
 all: rtl
 
@@ -69,6 +69,23 @@ demo: rtl
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim $(CONFIG) spikes --corner tt
 	$(PYTHON) tools/plot_spikes.py build/signoff/annec.sim.spikes/spec/spikes/tt/spikes.txt doc/plots/spikes.png
+
+# Outside CI: time to record after a supply ramp and after a reset
+# release, and the electrode's loading, at every corner
+RECORDS := records/annec_records.toml
+
+records: rtl layout
+	signoff sim $(RECORDS) record_ramp --at release_at=500u,6 -j 3
+	signoff sim $(RECORDS) record_release -j 3
+	signoff sim $(RECORDS) electrode --at cdl=10p,30p,98p,300p,1n -j 3
+
+plots: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) passband --corner tt --at gain=0,1,2,3,4,5 -j 3
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) tools/plot_curves.py passband build/signoff/annec.sim.passband/spec/passband doc/plots/passband.png
+	$(PYTHON) tools/plot_curves.py gain_steps build/signoff/annec.sim.passband/spec/passband doc/plots/gain_steps.png
+	$(PYTHON) tools/plot_curves.py noise build/signoff/annec.sim.noise/spec/noise doc/plots/noise_density.png
 
 table:
 	$(PYTHON) tools/readme_table.py build/signoff/annec/spec/table.md README.md

@@ -24,6 +24,7 @@ if $opfailed = 0
   alter vsig acmag=1
   ac dec 20 10m 1meg
   let gain_db = db(v(outp,outn)/v(sige,bath))
+  wrdata passband.txt gain_db
   meas ac mid_db find gain_db at=1k
   let edge_db = mid_db - 3
   let low_hz = 0

@@ -8,7 +8,7 @@
 .param vmosr_nom = 1.1
 
 .subckt annec_bench VDD VSS SIGE BATH REFE VMOSR DTRIM5 DTRIM4 DTRIM3 DTRIM2 DTRIM1 DTRIM0
-+ DHALF DCKC CMPB OUTP OUTN VCM gain=5
++ DHALF DCKC CMPB OUTP OUTN VCM gain=5 cdl=98p
 
 * ----------------------------------------------------------------------
 * Channel
@@ -20,7 +20,7 @@ xdut VDD VSS ELP REFE OUTP OUTN VCM IBIAS VMOSR GAIN2 GAIN1 GAIN0
 * Recording electrode, 25 um Pt disc in saline
 * ----------------------------------------------------------------------
 Rspread   SIGE  ESURF  14k    noisy=0
-Cdl       ESURF EHALF  98p
+Cdl       ESURF EHALF  {cdl}
 Rct       ESURF EHALF  10G    noisy=0
 Vhalf     EHALF ELP    0.2
 Cpelp     ELP   VSS    0.5p
