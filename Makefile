@@ -88,7 +88,7 @@ plots: rtl layout
 	$(PYTHON) tools/plot_curves.py noise build/signoff/annec.sim.noise/spec/noise doc/plots/noise_density.png
 
 table:
-	$(PYTHON) tools/readme_table.py build/signoff/annec/spec/table.md README.md
+	$(PYTHON) tools/results_table.py signoff/annec.limits.toml build/signoff/annec/spec README.md doc/datasheet.rst $(CONFIG)
 
 clean:
 	rm -rf build

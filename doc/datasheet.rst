@@ -62,86 +62,204 @@ done       output     high once a search has ended
 3.1 Recording
 ----------------------------------------------------------------
 
-While recording, VMOSR sits at its nominal value, CKC and HALF are low
-and TRIM holds the code of the last search. The channel gain is the LNA's
-40 dB from the electrode plus the VGA gain of the GAIN code. A gain change
-moves only the VGA feedback tap and keeps the trim, because the trim
-cancels the offset at the VGA input.
+While recording, VMOSR sits at its nominal value of 1.1 V, CKC and HALF
+are low and TRIM holds the code of the last search. The gain from the
+electrode is the LNA's 40 dB plus the VGA gain that the GAIN code
+selects. The lower band edge is set by the pseudo-resistor chains, whose
+resistance the gate driver derives from IBIAS, and the upper band edge by
+the LNA's output network.
 
 3.2 Calibration
 ----------------------------------------------------------------
 
-Calibration runs at maximum gain with VMOSR at VSS, where the turned-on
-pseudo-resistors make the LNA a follower that already holds its
-recording offset. On start, annec_cal sets the code to 100000 and HALF
-high, then decides one bit a step from the MSB. Each step waits SETTLE
-clock cycles (30), then takes three comparator decisions GAP cycles (10)
-apart and keeps their majority. A decision of 1 (positive output) clears
-the bit under test. The search takes 317 cycles. HALF then falls and
-VMOSR is raised to its nominal value. The pseudo-resistor gates then
-ramp from VSS to their recording bias in about 70 us, and the trimmed
-offset holds from about 140 us after the release.
+Calibration runs at maximum gain with VMOSR at VSS. The turned-on
+pseudo-resistors then make the LNA a follower with no gain in band, so
+neither its noise nor a spike on the electrode reaches the comparator,
+while its output already holds the OTA offset that it keeps while
+recording. On start, annec_cal sets TRIM to 100000 and HALF high, then
+decides one bit a step from the MSB. Each step waits SETTLE clock cycles
+(30), then takes three comparator decisions GAP cycles (10) apart and
+keeps their majority. A decision of 1 (positive output) clears the bit
+under test. HALF adds half a DAC step while the search runs, so that the
+search rounds instead of truncating. The search takes 317 cycles, or
+317 us at 1 MHz. HALF then falls and VMOSR is raised to its nominal
+value.
 
 3.3 Reset
 ----------------------------------------------------------------
 
-Holding VMOSR at VSS pulls the pseudo-resistor gates to VSS, which
-resets the LNA inputs to the output common mode and clears the charge of
-a stimulus pulse. VMOSR is a logic level for the gate driver of the LNA:
-its nominal value of 1.1 V holds at every corner, and the driver itself
-sets the resistance of the pseudo-resistors. The release takes the same
-70 us gate ramp as after calibration.
+Holding VMOSR at VSS pulls the pseudo-resistor gates to VSS through a
+switch of their own, which resets the LNA inputs to the output common
+mode and clears the charge that a stimulus pulse or the power-up leaves
+on them. VMOSR is a logic level for the gate driver of the LNA. Its
+nominal value holds at every corner, because the driver itself sets the
+chain resistance. On release the chain gates ramp from VSS to the
+replica gate through a current-limited switch.
+
+3.4 Gain change
+----------------------------------------------------------------
+
+A gain change moves only the VGA's feedback tap and keeps TRIM, because
+the trim cancels the offset at the VGA input. The output offset then
+scales with the VGA gain, from the residual at 30 dB down to a thirty-second
+of it at 0 dB.
+
+3.5 Time to record
+----------------------------------------------------------------
+
+The table below gives the time until the channel records at maximum gain
+with the bench electrode, from `make records` on commit 6e35480
+(2026-12-21, schematic with the extracted VGA). After a reset release,
+the channel records once the chain gates are within 5 mV of the replica
+gate, with the output inside its 1 Vpp linear range throughout. After a
+supply ramp of 20 us, it records from the last time that the output
+leaves its 1 Vpp linear range.
+
+===============================================  =========  =========  =========
+Start                                            tt         slow_cold  fast_hot
+===============================================  =========  =========  =========
+Reset release, electrode settled                 86.8 us    89.9 us    83.6 us
+Supply ramp, VMOSR released 0.5 ms later         7.75 s     7.86 s     5.80 s
+Supply ramp, VMOSR held at VSS for 6 s           6 s        6 s        6 s
+===============================================  =========  =========  =========
+
+The electrode sets the time after a supply ramp. As the LNA inputs rise
+from VSS to VCM, about 80 mV is coupled through Cs onto the electrode
+node, and the double layer gives it up through the charge-transfer
+resistance with a time constant near Rct (Cdl + Cs), or 1.1 s. Released
+too early, the LNA passes that drift at 40 dB and the output sits at a
+rail for several seconds. VMOSR should therefore be held at VSS for 6 s
+after power-up, and the search run at the end of that time. Released at
+6 s, the output never leaves its linear range and the channel records
+one reset release later. A search takes 317 us at 1 MHz, and the release
+adds the time in the first row.
 
 4. Characteristics
 ================================================================
 
-The figures below come from the sign-off run of .ci/run on a clean clone
-of commit 12f57ba (`signoff run signoff/annec.toml`, 2026-12-21). Each
-is the worst over its runs at that corner: over the six gain codes for
-the margins, over gain codes 0 and 5 for noise and the band edges, and
-over 10 fixed seeds for the offsets (the largest magnitude) and the DAC
-range (its sigma), 25 for the comparator. The netlist column says what
-was simulated: channel rows run the extracted VGA with every other block
-as a schematic, the gain steps run the extracted VGA alone, and the
-comparator runs its schematic alone. A dash marks a row that the
-specification gives at tt only.
+4.1 Specification rows
+----------------------------------------------------------------
 
-==========================  ==============  ============  ============  ============  ==========
-Row                         Limit           tt            slow_cold     fast_hot      Netlist
-==========================  ==============  ============  ============  ============  ==========
-Noise, 300 Hz to 10 kHz     <= 5 uVrms      3.00          2.88          3.22          channel
-Noise, 1 Hz to 300 Hz       <= 10 uVrms     1.90          1.88          1.94          channel
-THD, 1 Vpp, 30 dB           <= -40 dB       -67.5         -66.0         -68.7         channel
-Lower band edge, Hz         <= 1 Hz         0.17          0.16          0.84          channel
-Upper band edge, kHz        >= 10 kHz       17.0          15.7          18.6          channel
-Gain steps, dB              6 +/- 0.5 dB    6.011..6.020  6.009..6.020  6.011..6.020  extracted
-LNA margin                  >= 60 deg       78.3          81.4          72.5          channel
-LNA CMFB margin             >= 60 deg       100.1         110.1         90.1          channel
-VGA margin                  >= 60 deg       78.9          79.8          77.0          channel
-VGA CMFB margin             >= 60 deg       69.0          72.3          65.2          channel
-Start-up, us                <= 100 us       10.0          5.7           10.7          channel
-Offset after calibration    <= 30 mV        24.9          21.2          19.9          channel
-Offset before trim          printed         297           309           291           channel
-DAC range, sigma            <= 0.25         0.143         0.137         0.154         channel
-Comparator offset, sigma    <= 3 mV         1.58          1.47          1.91          schematic
-CMRR at 1 kHz               >= 60 dB        38.3          \-            \-            channel
-Power, uW                   <= 100 uW       69.0          \-            \-            channel
-Spike train gain error      +/- 1 dB        +0.14         \-            \-            channel
-Function gain error         +/- 1 dB        +0.14         -0.06         -0.05         channel
-==========================  ==============  ============  ============  ============  ==========
+Every row of the specification is judged by the sign-off tool at tt
+(1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C) and fast_hot (ff, 1.89 V,
+70 C). The netlist column says what was simulated. Channel rows run the
+extracted VGA with every other block as a schematic, which the sign-off
+counts as the schematic. The gain steps run the extracted VGA alone, the
+comparator runs its schematic alone, and the model rows run the
+real-number model with parameters from block runs at that corner.
 
-The LNA margins are the worst over reset and six states along the
-release ramp. CMRR is a stretch row of the specification and misses at
-38.3 dB. Its cause was not studied in this run.
+.. results: generated by make table, do not edit
+.. end of results
 
-The measured current at tt is 38.3 uA from VDD with the bias current
-included. Power rose from 67.3 uW in the first cut to 69.0 uW with the
-gate driver of the LNA.
+4.2 Linear output range
+----------------------------------------------------------------
 
-5. Blocks
+LINEAR_RANGE_PLACEHOLDER
+
+4.3 Electrode loading
+----------------------------------------------------------------
+
+The channel loads the electrode with the input capacitance below,
+measured at 1 kHz from the electrode current at gain 5 with the 0.5 pF
+of routing taken off. The single-ended drive of the bench splits into a
+differential half, which sees Cs against the OTA's virtual ground, and a
+common-mode half, which sees Cs in series with the input pair's gate,
+so the capacitance is near half of Cs. The figures come from
+`make records` on commit 6e35480 (2026-12-21, schematic with the
+extracted VGA).
+
+=========================  =========  =========  =========
+Figure                     tt         slow_cold  fast_hot
+=========================  =========  =========  =========
+Input capacitance, pF      5.18       5.83       4.41
+LNA supply current, uA     10.78      10.22      11.32
+=========================  =========  =========  =========
+
+The gain from the electrode depends on its double-layer capacitance,
+which forms a divider with the channel's input. The table below gives
+the mid-band gain at 1 kHz and gain 5 against the nominal 70 dB, from
+the same run.
+
+=========================  =========  =========  =========
+Double layer               tt         slow_cold  fast_hot
+=========================  =========  =========  =========
+10 pF                      66.72 dB   66.23 dB   66.90 dB
+30 pF                      69.12 dB   68.82 dB   69.05 dB
+98 pF (bench electrode)    70.14 dB   69.94 dB   69.94 dB
+300 pF                     70.46 dB   70.30 dB   70.23 dB
+1 nF                       70.58 dB   70.43 dB   70.33 dB
+=========================  =========  =========  =========
+
+4.4 Noise
+----------------------------------------------------------------
+
+The input-referred noise density below is taken from .noise at tt and
+gain 5 with the electrode's own noise excluded (`make plots`, noise
+bench). ngspice devices are silent in transient, so every noise figure
+comes from .noise.
+
+.. image:: plots/noise_density.png
+   :width: 70%
+
+The noise efficiency factor is NEF = Vn sqrt(2 I / (pi Ut 4kT BW)), with
+the noise Vn from 300 Hz to 10 kHz of section 4.1 and BW = 9.7 kHz. With
+the LNA's own supply current of section 4.3 it is 3.9 at tt (3.00 uVrms,
+10.78 uA), and with the whole channel's current of 38.3 uA it is 7.3.
+
+4.5 Pass band and gain steps
+----------------------------------------------------------------
+
+The pass band at gain 5 and the channel gain at every GAIN code come
+from the passband bench at tt with the extracted VGA (`make plots`).
+
+.. image:: plots/passband.png
+   :width: 70%
+
+.. image:: plots/gain_steps.png
+   :width: 70%
+
+4.6 Chain resistance
+----------------------------------------------------------------
+
+The chain resistance below is the sum of 1/gds of the four N-side
+devices at their operating point, without the junctions to the well,
+from the passband bench at gain 5 in the sign-off run of commit 12f57ba. The
+resistance that the lower band edge implies, 1/(2 pi f Cf) with the
+nominal Cf of 90.6 fF, is given beside it. At 70 C the junctions to the
+well dominate.
+
+===========  ===================  ===================  ==================
+Corner       From the devices     From the band edge   Lower band edge
+===========  ===================  ===================  ==================
+tt           10.2 TOhm            10.3 TOhm            0.17 Hz
+slow_cold    8.8 TOhm             10.7 TOhm            0.16 Hz
+fast_hot     13.6 TOhm            2.1 TOhm             0.84 Hz
+===========  ===================  ===================  ==================
+
+4.7 Spike train
+----------------------------------------------------------------
+
+The plot below shows a 100 uV spike train through the calibrated
+channel at 70 dB, from the spikes bench at tt (`make demo`, schematic
+with the extracted VGA).
+
+.. image:: plots/spikes.png
+   :width: 70%
+
+5. Model
 ================================================================
 
-5.1 LNA
+MODEL_PLACEHOLDER
+
+6. Calibration logic
+================================================================
+
+LOGIC_PLACEHOLDER
+
+7. Blocks
+================================================================
+
+7.1 LNA
 ----------------------------------------------------------------
 
 The OTA is a telescopic cascode with a pfet_01v8_lvt input pair of
@@ -175,22 +293,7 @@ chain gates follow it through a current-limited switch, which gives the
 70 us ramp, and an nfet of their own pulls them to VSS while VMOSR is
 low. Threshold and temperature move the replica and the chains together.
 
-The chain resistance below is the sum of 1/gds of the four N-side
-devices at their operating point, without the junctions to the well,
-from the passband bench at gain 5 (run named in section 4). The
-resistance that the lower band edge implies, 1/(2 pi f Cf) with the
-nominal Cf of 90.6 fF, is given beside it. At 70 C the junctions to the
-well dominate.
-
-===========  ===================  ===================  ==================
-Corner       From the devices     From the band edge   Lower band edge
-===========  ===================  ===================  ==================
-tt           10.2 TOhm            10.3 TOhm            0.17 Hz
-slow_cold    8.8 TOhm             10.7 TOhm            0.16 Hz
-fast_hot     13.6 TOhm            2.1 TOhm             0.84 Hz
-===========  ===================  ===================  ==================
-
-5.2 VGA
+7.2 VGA
 ----------------------------------------------------------------
 
 The first stage is a folded cascode summing three NMOS pairs: port 1
@@ -225,7 +328,7 @@ the first cut's VGA schematic alone, and was not rerun on the drawn VGA:
 about 0.5 Vpp differential at code 0, between 0.5 and
 1 Vpp at code 1, and above 1 Vpp from code 2 upwards.
 
-5.3 DAC
+7.3 DAC
 ----------------------------------------------------------------
 
 Sixty-three unit sources of pfet_01v8_lvt (w = 1, l = 20) under
@@ -236,14 +339,14 @@ unit is steered to the N load while HALF is high. The unit current is
 port 1, the output half range over the VGA gain of 30 dB, is about
 27 mV at tt and 25 mV at fast_hot.
 
-5.4 Comparator
+7.4 Comparator
 ----------------------------------------------------------------
 
 A StrongARM with an nfet_01v8 input pair of 8 um2 a device (w = 4,
 l = 2), PMOS reset devices and a NAND SR latch behind a pair of inverters
 on each side. It draws only leakage while CKC is low.
 
-5.5 Bias
+7.5 Bias
 ----------------------------------------------------------------
 
 Self-cascode NMOS stacks (w = 4, l = 4 over w = 2, l = 16) with their
@@ -251,7 +354,7 @@ gates on IBIAS sink 1 uA from each of the LNA, VGA and DAC. Each block
 makes its own bias voltages from that current. Nothing in the channel is
 self-biased.
 
-6. Verification
+8. Verification
 ================================================================
 
 Every row of the specification has one ngspice deck under benches/, run
