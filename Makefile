@@ -9,8 +9,10 @@ CONFIG    := signoff/annec.toml
 CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
+NUM_CORES ?= 2
 
-.PHONY: all rtl layout unit signoff test demo table pending crossings clean
+.PHONY: all rtl layout flow unit signoff test demo table pending crossings clean
 
 all: rtl
 
@@ -35,6 +37,15 @@ layout:
 
 doc/plots/annec_vga_layout.png: layout tools/plot_layout.py
 	$(LAYOUT_PY) tools/plot_layout.py build/gds/annec_vga.gds $@
+
+# ----------------------------------------------------------------------
+# Stock flow of annec_cal
+# ----------------------------------------------------------------------
+flow:
+	NUM_CORES=$(NUM_CORES) flow/run.sh
+
+doc/plots/annec_cal_layout.png: flow tools/plot_layout.py
+	$(LAYOUT_PY) tools/plot_layout.py $(FLOW_GDS) $@
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
