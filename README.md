@@ -57,9 +57,10 @@ The table below was copied by `make table` from the run `signoff run signoff/ann
 <!-- end of results -->
 
 Every transistor row is met at tt, slow_cold and fast_hot. The rows
-shown as not measured belong to parts that are not built yet: the
-real-number model, the logic bench and reset test, and the flow of the
-calibration logic. `signoff/pending` lists every open item. The figure of
+shown as not measured belong to parts that were not built at that run.
+The three flow rows have since been met by the flow bench alone, as given
+in `doc/flow.rst`. The real-number model, the logic bench and the reset
+test are not built yet. `signoff/pending` lists every open item. The figure of
 each row at each corner is in section 4 of the datasheet
 (`doc/datasheet.rst`). The drawn VGA core passes its own configuration
 with SIGNOFF PASS in the same run.
@@ -80,12 +81,14 @@ extracted netlist.
 ## 3. Use
 
 Two commands set everything up on a fresh machine with the SKY130 kit,
-ngspice 45, Verilator and `signoff`:
+ngspice 45, Verilator, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys
+and OpenROAD, and `signoff`:
 
 | Command | What it does |
 |---|---|
 | `make demo` | builds the calibration logic, runs the spike train at tt and writes `doc/plots/spikes.png` |
 | `make layout` | draws the VGA core into `build/gds/annec_vga.gds` |
+| `make flow` | takes `annec_cal` through the stock OpenROAD flow into `build/flow` and prints its slack and violations |
 | `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 
@@ -100,9 +103,10 @@ one bench at one corner is run with
 | `cells/` | one SPICE subcircuit a block, and the top `annec_channel` |
 | `layout/` | klayout.db script of the drawn VGA core |
 | `rtl/` | calibration logic `annec_cal` and its d_cosim wrapper |
+| `flow/` | stock OpenROAD flow script of `annec_cal`, its settings and constraints |
 | `benches/` | one ngspice deck a row of the specification, and shared fragments in `include/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners, run outside CI |
-| `tools/` | loop-break runner of the stability bench, crossings runner, plot and table scripts |
+| `tools/` | loop-break runner of the stability bench, crossings runner, flow report reader, plot and table scripts |
 | `tests/` | unit tests of the project's measurement code, with their cases, and the planted faults |
-| `doc/` | datasheet, design review, design failures and plots |
+| `doc/` | datasheet, flow result, design review, design failures and plots |
