@@ -31,7 +31,7 @@ start=$(date +%s)
 if ! (cd "$work" && TMPDIR=/tmp make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
-        NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1); then
+        NUM_CORES="${NUM_CORES:-2}" all drc > "$work/flow.log" 2>&1); then
     tail -n 30 "$work/flow.log" >&2
     echo "run.sh: the flow failed, see $work/flow.log" >&2
     exit 1

@@ -19,8 +19,9 @@ SCRIPT = ROOT / "tools" / "flow_figures.py"
 SETUP_NS = 796.19
 HOLD_NS = 0.18
 
-# 5 routing violations, 3 antenna nets in the last check, 1 slew and 2 cap
-VIOLATIONS = 11
+# 5 routing violations, 4 from KLayout, 3 antenna nets in the last check,
+# 1 slew and 2 cap
+VIOLATIONS = 15
 
 
 def run_dir(tmp_path, corners="flow_corners.rpt"):
@@ -29,6 +30,7 @@ def run_dir(tmp_path, corners="flow_corners.rpt"):
     logs.mkdir()
     shutil.copy(CASES / corners, reports / "6_corners.rpt")
     shutil.copy(CASES / "flow_route_drc.rpt", reports / "5_route_drc.rpt")
+    shutil.copy(CASES / "flow_drc_count.rpt", reports / "6_drc_count.rpt")
     shutil.copy(CASES / "flow_finish.rpt", reports / "6_finish.rpt")
     shutil.copy(CASES / "flow_route.log", logs / "5_2_route.log")
     return reports, logs
@@ -81,9 +83,16 @@ def test_garbled_slack_fails(line):
 # ----------------------------------------------------------------------
 def test_violation_counts():
     assert flow_figures.drc_count((CASES / "flow_route_drc.rpt").read_text()) == 5
+    assert flow_figures.layout_drc_count((CASES / "flow_drc_count.rpt").read_text()) == 4
     assert flow_figures.antenna_count((CASES / "flow_route.log").read_text()) == 3
     counts = flow_figures.finish_counts((CASES / "flow_finish.rpt").read_text())
     assert counts == {"max slew": 1, "max fanout": 0, "max cap": 2, "setup": 0, "hold": 0}
+
+
+@pytest.mark.parametrize("text", ["", "four\n", "4 5\n", "-4\n"])
+def test_garbled_layout_drc_count_fails(text):
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.layout_drc_count(text)
 
 
 def test_missing_counts_fail():
@@ -105,7 +114,8 @@ def test_figures_of_a_run(tmp_path):
                                           f"violations = {VIOLATIONS}"]
 
 
-@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt", "6_finish.rpt"])
+@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt", "6_drc_count.rpt",
+                                  "6_finish.rpt"])
 def test_missing_report_fails(tmp_path, name):
     reports, logs = run_dir(tmp_path)
     (reports / name).unlink()

@@ -64,6 +64,13 @@ def drc_count(text):
     return len(re.findall(r"^violation type: ", text, re.M))
 
 
+def layout_drc_count(text):
+    """Items of the KLayout DRC of the final GDS, as the flow counts them."""
+    if not re.fullmatch(r"\d+\n?", text):
+        raise ReportError(f"unparsed KLayout DRC count: {text[:40]!r}")
+    return int(text)
+
+
 def antenna_count(log):
     """Net violations of the last antenna check in the route log."""
     found = ANTENNA.findall(log)
@@ -96,9 +103,10 @@ def figures(reports, logs):
     reports, logs = pathlib.Path(reports), pathlib.Path(logs)
     slacks = corner_slacks(read(reports / "6_corners.rpt"))
     drc = drc_count(read(reports / "5_route_drc.rpt"))
+    layout_drc = layout_drc_count(read(reports / "6_drc_count.rpt"))
     antenna = antenna_count(read(logs / "5_2_route.log"))
     finish = finish_counts(read(reports / "6_finish.rpt"))
-    parts = {"routing drc": drc, "antenna nets": antenna} | finish
+    parts = {"routing drc": drc, "klayout drc": layout_drc, "antenna nets": antenna} | finish
     return {
         "setup_slack_ns": worst_slack(slacks, "max"),
         "hold_slack_ns":  worst_slack(slacks, "min"),
