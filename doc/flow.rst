@@ -44,8 +44,8 @@ fast    sky130_fd_sc_hd__ff_n40C_1v95      hold
 ================================================================
 
 The figures below come from ``signoff sim signoff/annec.toml flow`` at
-commit 0e8a2e3 on 2026-12-21, which ran the whole flow once in 93 s on
-two threads. Each slack is the worst over both corners and every path
+commit b327d79 on 2026-12-21, which ran the whole flow once in 138 s
+on two threads. Each slack is the worst over both corners and every path
 group, the recovery and removal checks of rst_n included.
 
 =================  ==========  ==========  ======
@@ -58,9 +58,10 @@ Violations         0           0           both
 
 The worst hold path is the removal check from rst_n to the trim[4]
 register. The violation count adds the routing DRC violations left by
-the detailed router, the nets that break the antenna rule after routing,
-and the five counts of the final report (maximum slew, fanout and
-capacitance, setup and hold endpoints).
+the detailed router, the items of the flow's KLayout DRC of the final
+GDS, the nets that break the antenna rule after routing, and the five
+counts of the final report (maximum slew, fanout and capacitance, setup
+and hold endpoints).
 
 The worst slack of each corner is listed below.
 
@@ -75,8 +76,8 @@ One OpenROAD session that loaded 6_final.odb with its SDC, its SPEF and
 both Liberty corners gave the same worst slacks with report_checks. With
 the derate removed in that session, they were 796.40 ns and 0.22 ns.
 
-The flow's LVS and its KLayout DRC of the GDS were not run. The routing
-DRC figure is the detailed router's own check.
+The flow's LVS was not run, because it fails as installed. The KLayout
+DRC runs the flow's own sky130hd deck, not the kit's.
 
 4. Layout
 ================================================================
