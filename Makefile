@@ -7,10 +7,13 @@ RTL_SRC   := rtl/annec_cal.sv rtl/annec_cal_cosim.sv
 COSIM_LIB := $(RTL_DIR)/annec_cal_cosim.so
 CONFIG    := signoff/annec.toml
 CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
+LOGIC_DIR ?= build/logic
+MODEL_SRC := model/annec_channel.sv
+PARAMS_TT := tests/cases/annec_model_tt.params
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout unit signoff test demo table pending crossings clean
+.PHONY: all rtl layout logic unit signoff test demo table pending crossings clean
 
 all: rtl
 
@@ -35,6 +38,18 @@ layout:
 
 doc/plots/annec_vga_layout.png: layout tools/plot_layout.py
 	$(LAYOUT_PY) tools/plot_layout.py build/gds/annec_vga.gds $@
+
+# ----------------------------------------------------------------------
+# Calibration logic in Icarus
+# ----------------------------------------------------------------------
+# The search bench and the reset test print their figures for the logic
+# bench of the sign-off. Both are rebuilt each run from the sources.
+logic: $(MODEL_SRC) $(PARAMS_TT)
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/search.vvp benches/annec_cal_tb.sv rtl/annec_cal.sv $(MODEL_SRC)
+	vvp -n $(LOGIC_DIR)/search.vvp +annec_params=$(PARAMS_TT)
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp benches/annec_cal_reset_tb.sv rtl/annec_cal.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
