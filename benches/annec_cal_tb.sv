@@ -18,6 +18,7 @@ module annec_cal_tb;
     localparam real COMPARATOR_RMS = 1.0e-3;    // V at the comparator input
     localparam real CHANNEL_RMS    = 0.3e-3;
     localparam real SIGMAS         = 4.0;
+    localparam real HALF_ERROR     = 0.1;       // of a step
 
     localparam int  FAR_COUNT      = 4;
 
@@ -191,9 +192,11 @@ module annec_cal_tb;
     // A code one away from right_code() is accepted only when zero lies
     // within SIGMAS of the total noise from the rounding boundary between
     // the two. That boundary spans the midpoint of their residuals and
-    // the point that HALF sets, which differ by the DAC's step error. At
-    // four sigmas a single decision errs with a probability near 3e-5, so
-    // a miss beyond that is the logic's.
+    // the point half a mean step below the upper one, where HALF puts the
+    // decision, and it is widened by HALF_ERROR of a step because the HALF
+    // unit has its own error, which residual() cannot show. At four sigmas
+    // a single decision errs with a probability near 3e-5, so a miss
+    // beyond that is the logic's.
     typedef enum {RIGHT, NEAR, MISS} verdict_t;
 
     function automatic verdict_t judge(input logic [5:0] code, input real sigma);
@@ -201,6 +204,7 @@ module annec_cal_tb;
         int  upper;
         real midpoint;
         real decision;
+        real margin;
         real low;
         real high;
 
@@ -213,8 +217,9 @@ module annec_cal_tb;
         upper    = (int'(code) > right) ? int'(code) : right;
         midpoint = (channel.residual(upper) + channel.residual(upper - 1)) / 2.0;
         decision = channel.residual(upper) - step / 2.0;
-        low      = ((midpoint < decision) ? midpoint : decision) - SIGMAS * sigma;
-        high     = ((midpoint > decision) ? midpoint : decision) + SIGMAS * sigma;
+        margin   = SIGMAS * sigma + HALF_ERROR * ((step < 0.0) ? -step : step);
+        low      = ((midpoint < decision) ? midpoint : decision) - margin;
+        high     = ((midpoint > decision) ? midpoint : decision) + margin;
         return (low <= 0.0 && high >= 0.0) ? NEAR : MISS;
     endfunction
 
@@ -246,6 +251,7 @@ module annec_cal_tb;
         bit         sequence_fault;
         bit         decision_fault;
         verdict_t   verdict;
+        string      found;
 
         sigma    = $sqrt(comparator_rms * comparator_rms + channel_rms * channel_rms);
         count    = (LAST_POSITION - FIRST_POSITION + 1) * PER_POSITION + FAR_COUNT;
@@ -278,12 +284,17 @@ module annec_cal_tb;
                 code_misses++;
             if (verdict == NEAR)
                 near_boundary++;
-            if (idle_fault || sequence_fault || decision_fault || verdict == MISS)
-                $display("miss: %s pass, offset %.4f mV, code %0d, right code %0d%s%s%s",
-                         name, offset * 1.0e3, code, channel.right_code(),
-                         (idle_fault || sequence_fault) ? ", sequence" : "",
-                         decision_fault ? ", decisions" : "",
-                         (verdict == MISS) ? ", code" : "");
+            if (idle_fault || sequence_fault || decision_fault || verdict == MISS) begin
+                found = "";
+                if (idle_fault || sequence_fault)
+                    found = {found, " sequence"};
+                if (decision_fault)
+                    found = {found, " decisions"};
+                if (verdict == MISS)
+                    found = {found, " code"};
+                $display("miss: %s pass, offset %.4f mV, code %0d, right code %0d, missed in%s",
+                         name, offset * 1.0e3, code, channel.right_code(), found);
+            end
 
             if (channel.right_code() == 0)
                 lowest++;
