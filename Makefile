@@ -7,12 +7,15 @@ RTL_SRC   := rtl/annec_cal.sv rtl/annec_cal_cosim.sv
 COSIM_LIB := $(RTL_DIR)/annec_cal_cosim.so
 CONFIG    := signoff/annec.toml
 CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
+LOGIC_DIR ?= build/logic
+MODEL_SRC := model/annec_channel.sv
+PARAMS_TT := tests/cases/annec_model_tt.params
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
 NUM_CORES ?= 2
 
-.PHONY: all rtl layout flow unit signoff test demo table pending crossings records plots clean
+.PHONY: all rtl layout flow logic unit signoff test demo table pending crossings records plots clean
 
 all: rtl
 
@@ -46,6 +49,18 @@ flow:
 
 doc/plots/annec_cal_layout.png: flow tools/plot_layout.py
 	$(LAYOUT_PY) tools/plot_layout.py $(FLOW_GDS) $@
+
+# ----------------------------------------------------------------------
+# Calibration logic in Icarus
+# ----------------------------------------------------------------------
+# The search bench and the reset test print their figures for the logic
+# bench of the sign-off. Both are rebuilt each run from the sources.
+logic: $(MODEL_SRC) $(PARAMS_TT)
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/search.vvp benches/annec_cal_tb.sv rtl/annec_cal.sv $(MODEL_SRC)
+	vvp -n $(LOGIC_DIR)/search.vvp +annec_params=$(PARAMS_TT)
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp benches/annec_cal_reset_tb.sv rtl/annec_cal.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
 
 # ----------------------------------------------------------------------
 # Tests and sign-off
