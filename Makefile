@@ -10,7 +10,7 @@ CONFIGS   := signoff/annec_vga.toml signoff/annec.toml
 PYTHON    ?= python3
 LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl layout unit signoff test demo table pending crossings clean
+.PHONY: all rtl layout unit signoff test demo table pending crossings model-thd model-calibration clean
 
 all: rtl
 
@@ -61,6 +61,26 @@ test: unit pending signoff
 # signoff runs at a time, written to doc/crossings.rst.
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py
+
+# ----------------------------------------------------------------------
+# Long records on the model
+# ----------------------------------------------------------------------
+# Outside CI. Each runs the model bench for its parameter files first, and
+# the tables in doc/records/ are committed with the run that made them.
+RECORDS := doc/records
+
+model-thd: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p $(RECORDS)
+	$(PYTHON) model/records.py thd --table $(RECORDS)/model_thd.txt --plot doc/plots/model_thd.png
+
+model-calibration: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) model -j 3
+	mkdir -p $(RECORDS)
+	$(PYTHON) model/records.py calibration --table $(RECORDS)/model_calibration.txt \
+	    --plot doc/plots/calibration_residual.png
 
 # ----------------------------------------------------------------------
 # Demonstration and datasheet

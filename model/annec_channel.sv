@@ -138,9 +138,10 @@ module annec_channel #(
         lna_gain  = (CS / CF) * lna_loop_gain
                     / $sqrt((1.0 + loop_real) ** 2 + loop_imag ** 2) * divider;
 
-        // Offsets and DAC bits of this seed
-        draw_seed  = SEED;
-        noise_seed = SEED + 7919;
+        // Offsets and DAC bits of this seed, which +annec_seed overrides
+        if (!$value$plusargs("annec_seed=%d", draw_seed))
+            draw_seed = SEED;
+        noise_seed = draw_seed + 7919;
         lna_offset = required("lna_offset") + required("lna_offset_sigma") * draw_normal();
         vga_offset = required("vga_offset") + required("vga_offset_sigma") * draw_normal();
         comparator_offset = required("comparator_offset")
