@@ -263,3 +263,29 @@ the block alone, channel-level ones on the sign-off benches.
      - Its transient of 2 ps, with 1 ps steps, met trouble at the first
        step on the drain of an input device.
      - A transient of 20 ps with 10 ps steps.
+
+5. Model
+================================================================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The in-place sweep of the pseudo-resistor chain ran for more than
+       ten minutes at tt and was stopped.
+     - A DC sweep in femtoampere steps fell back to gmin stepping at
+       every point.
+     - Four separate operating points (15 s).
+   * - The chain voltage at 8 fA read 49 mV in one run and 70 mV in
+       another, and that point converged only by the transient fallback.
+     - 8 fA is more than half the forward current of a chain device, where
+       one side of the chain saturates.
+     - Injected currents held to 2 fA and 4 fA of either sign.
+   * - The DC transfers of the VGA took 8 minutes at tt, against 27 s for
+       the same deck in plain ngspice.
+     - Under the sign-off tool's ngspice settings (ngbehavior=hsa) every
+       point of a DC sweep went through gmin stepping.
+     - Each transfer is taken from a 1 ms transient ramp of the input,
+       slow enough that the VGA follows it (27 s for all six codes).
