@@ -25,14 +25,15 @@ def test_parameter_file_reads_and_garbage_fails(tmp_path):
 
 
 def sample(lna, vga, gain, step, unit_errors=(0,) * 6):
-    """Outputs of one mismatch sample at codes 0, 63 and single bits."""
+    """Outputs of one mismatch sample at the codes near the centre."""
     weights = [2 ** b + error * math.sqrt(2 ** b) for b, error in enumerate(unit_errors)]
-    centre = lna + vga
-    values = {"lna_offset": lna, "comparator_mv": 1.0,
-              "out_0": gain * (centre - step * sum(weights) / 2),
-              "out_63": gain * (centre + step * sum(weights) / 2)}
-    for b in range(6):
-        values[f"out_bit{b}"] = values["out_0"] + gain * step * weights[b]
+
+    def out(code):
+        chosen = sum(weight for b, weight in enumerate(weights) if code >> b & 1)
+        return gain * (lna + vga + step * (chosen - sum(weights) / 2))
+
+    values = {"lna_offset": lna, "comparator_mv": 1.0}
+    values.update({f"out_{code}": out(code) for code in records.OFFSET_CODES})
     return values
 
 
@@ -45,12 +46,11 @@ def test_spreads_of_known_samples():
 
 
 def test_unit_spread_is_found_whatever_the_sign():
-    for error in (0.05, -0.05):
-        found = records.spreads([sample(0, 0, 32, 1e-3, (error,) * 6)] * 2, 32)
-        # the step is taken from the full range, so equal errors mostly cancel
-        assert found["dac_unit_sigma"] < abs(error)
-    found = records.spreads([sample(0, 0, 32, 1e-3, (0.1, 0, 0, 0, 0, 0))] * 2, 32)
-    assert 0.03 < found["dac_unit_sigma"] < 0.05
+    for error in (0.1, -0.1):
+        found = records.spreads([sample(0, 0, 32, 1e-3, (0, 0, 0, 0, 0, error))] * 2, 32)
+        assert found["dac_unit_sigma"] == pytest.approx(0.1 / math.sqrt(6), rel=1e-6)
+    found = records.spreads([sample(0, 0, 32, 1e-3, (0.1, -0.1, 0, 0, 0, 0))] * 2, 32)
+    assert 0.03 < found["dac_unit_sigma"] < 0.07
 
 
 def test_stated_levels_round_down():
