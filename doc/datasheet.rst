@@ -304,8 +304,15 @@ shortest bench was also run outside CI at the crossings of the
 specified ranges (`make crossings`), and the table is kept in
 doc/crossings.rst.
 
+The real-number model in model/ takes its parameters from block runs of
+each corner and agrees with the transistor channel's gain at 1 kHz
+within 0.23 dB at every corner (bench model). It carries the THD sweep
+over gains and the calibration over 1,000 seeds a corner, both outside
+CI, which "Annec channel model and its records", sections 3 and 4, give
+with their runs.
+
 Three circuit faults are planted by patches in tests/faults/ and must
 each fail a row: both LNA feedback capacitors at twice their area
-(function), both VGA Miller capacitors at a quarter of their area, in
+(function, and the model's gain row), both VGA Miller capacitors at a quarter of their area, in
 the schematic and the drawing (pm_vga), and one ladder unit drawn at half
 length (the gain step of the extracted VGA).
