@@ -271,14 +271,17 @@ end
 FAULT_LINE = re.compile(r"^\s*(error|opcheck:|opagree:|latchcheck:)", re.IGNORECASE)
 
 
-def run_deck(name, title, body, rundir, header, netlist, channel=True):
+def run_deck(name, title, body, rundir, header, netlist, channel=True, environment=None):
     deck = rundir / f"{name}.sp"
     text = [f"* {title}", f".include {header}", f".include {netlist}"]
     if channel:
         text.append(CHANNEL_BENCH.format(root=ROOT))
     text.append(body)
     deck.write_text("\n".join(text))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True)
+    # The run folder takes the simulator's side files, and .spiceinit puts
+    # the project root on the source path for the control includes.
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, capture_output=True, text=True,
+                            env=environment)
     log = result.stdout + result.stderr
     (rundir / f"{name}.log").write_text(log)
     if result.returncode != 0:

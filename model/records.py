@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import datetime
 import math
+import os
 import re
 import subprocess
 import sys
@@ -22,6 +23,7 @@ from measure import MeasureError  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 RUNS = ROOT / "build" / "signoff" / "annec.sim.model" / "spec" / "model"
+SPICE_INIT = ROOT / "build" / "signoff" / "annec.sim.model" / "spice"
 WORK = ROOT / "build" / "model"
 THD_FREQUENCIES = [1, 2, 5, 10, 20, 50, 100, 200, 500, 1000, 2000, 5000]
 STEPS_A_PERIOD = 512
@@ -168,19 +170,27 @@ end
 """
 
 
+def mismatch_environment():
+    if not (SPICE_INIT / ".spiceinit").exists():
+        raise MeasureError(f"{SPICE_INIT}/.spiceinit is missing: run the model bench first")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(SPICE_INIT))
+
+
 def mismatch_sample(corner, seed, vdd):
     folder = WORK / "mismatch" / corner / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     header = mismatch_header(corner, seed, folder)
     netlist = RUNS / corner / "cells.spice"
     figures = model_bench.run_deck("offsets", "Offsets and DAC bits of one mismatch sample",
-                                   offset_deck(vdd), folder, header, netlist)
+                                   offset_deck(vdd), folder, header, netlist,
+                                   environment=mismatch_environment())
     names = ["lna_offset"] + [f"out_{code}" for code in OFFSET_CODES]
     values = dict(zip(names, measure.require(figures, names, f"{corner} seed {seed}")))
 
     comparator = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
     figures = model_bench.run_deck("comparator", comparator[0].lstrip("* "), "\n".join(comparator[1:]),
-                                   folder, header, netlist, channel=False)
+                                   folder, header, netlist, channel=False,
+                                   environment=mismatch_environment())
     (values["comparator_mv"],) = measure.require(figures, ["offset_mv"], f"{corner} seed {seed}")
     return values
 
