@@ -294,10 +294,10 @@ the block alone, channel-level ones on the sign-off benches.
      - The bit weights were read from codes 0 and 63 and single bits,
        where the output sits near 0.9 V and the VGA compresses.
      - Weights read near code 32, across the carry from 31 to 32 for the
-       MSB (unit sigma 1.5%, worst residual 19.6 mV at tt).
-   * - The calibration record reached 67 mV at slow_cold.
+       MSB (unit sigma 1.6%, worst residual 20.5 mV at tt).
+   * - The calibration record reached 81 mV at slow_cold.
      - The comparator noise estimate from .noise reads 30 mV rms there,
        because the input pair's gain to its drains at the balance point
        is 0.01 over a band of 1.5 GHz.
      - Not fixed. The record is also given with the tt estimate of
-       1.8 mV rms at every corner (26.5 mV at slow_cold).
+       1.8 mV rms at every corner (25.9 mV at slow_cold).

@@ -92,7 +92,7 @@ comparator      comparator noise estimate
 
 The table below gives the figures of `make model-calibration`, whose
 first step is `signoff sim signoff/annec.toml model -j 3`, on commit
-b4daeb3 (2026-12-21). The transistor figures come from the schematic
+3a0c26e (2026-12-21), the same as on b4daeb3. The transistor figures come from the schematic
 with the extracted VGA, and the model figures from the model at the
 parameters of the same corner. Each corner takes about 85 CPU seconds.
 
@@ -173,7 +173,7 @@ doc/records/model_thd.txt.
 
 The calibration record runs annec_cal (rtl/annec_cal.sv) in Icarus
 around the model at maximum gain with VMOSR at VSS, over 1,000 seeds at
-each corner (`make model-calibration`, commit b4daeb3, 2026-12-21). The
+each corner (`make model-calibration`, commit 3a0c26e, 2026-12-21). The
 spreads of each corner come from 16 fixed-seed mismatch runs (seeds 1
 to 16) of the channel in reset at codes 31 to 48 and of the comparator
 bench. The comparator noise is the estimate of section 2, and the
@@ -186,17 +186,17 @@ HALF low after the search.
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow_cold   fast_hot
 ==========================  ==========  ==========  ==========
-LNA offset sigma            0.69 mV     0.69 mV     0.69 mV
-VGA port 1 offset sigma     3.79 mV     3.82 mV     3.80 mV
-Comparator offset sigma     1.57 mV     1.52 mV     2.13 mV
-DAC unit sigma              1.5%        1.7%        1.4%
+LNA offset sigma            0.81 mV     0.82 mV     0.81 mV
+VGA port 1 offset sigma     4.87 mV     4.99 mV     4.83 mV
+Comparator offset sigma     1.42 mV     1.39 mV     1.81 mV
+DAC unit sigma              1.6%        1.8%        1.4%
 Comparator noise estimate   1.8 mVrms   30.1 mVrms  0.8 mVrms
 Reset noise at comparator   2.7 mVrms   2.7 mVrms   2.8 mVrms
-Worst offset before trim    458 mV      462 mV      459 mV
-Worst residual              19.6 mV     67.0 mV     20.9 mV
-Residual sigma              8.5 mV      19.8 mV     8.1 mV
-Seeds over 30 mV            0           132         0
-Seeds off the right code    74          465         108
+Worst offset before trim    583 mV      596 mV      578 mV
+Worst residual              20.5 mV     81.4 mV     17.6 mV
+Residual sigma              8.1 mV      20.1 mV     7.9 mV
+Seeds over 30 mV            0           134         0
+Seeds off the right code    74          463         92
 Codes moved by the spike    0 of 100    0 of 100    0 of 100
 ==========================  ==========  ==========  ==========
 
@@ -204,7 +204,7 @@ The residual holds 30 mV at tt and fast_hot and misses it at slow_cold,
 where the comparator noise estimate is not usable (section 2). With the
 tt estimate of 1.8 mVrms at every corner (`python3 model/records.py
 calibration --reuse --comparator-noise 1.805e-3`, same spreads), the
-worst residual is 19.6 mV at tt, 26.5 mV at slow_cold and 23.6 mV at
+worst residual is 20.5 mV at tt, 25.9 mV at slow_cold and 23.5 mV at
 fast_hot, with no seed over 30 mV. The spike moves no code, because the
 LNA in reset passes no signal in the model. A single seed searched with
 VMOSR at its nominal value and the spike firing at 100 us (tt parameters

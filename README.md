@@ -88,6 +88,8 @@ ngspice 45, Verilator and `signoff`:
 | `make layout` | draws the VGA core into `build/gds/annec_vga.gds` |
 | `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
+| `make model-thd` | runs the model bench at tt and the model's THD over frequency at every gain, outside CI, into `doc/records/` and `doc/plots/model_thd.png` |
+| `make model-calibration` | runs the model bench at every corner, mismatch runs of the blocks and the trim search around the model over 1,000 seeds a corner, outside CI, into `doc/records/` and `doc/plots/calibration_residual.png` |
 
 `make test` is what continuous integration runs (`.ci/run`). While designing,
 one bench at one corner is run with
@@ -100,6 +102,7 @@ one bench at one corner is run with
 | `cells/` | one SPICE subcircuit a block, and the top `annec_channel` |
 | `layout/` | klayout.db script of the drawn VGA core |
 | `rtl/` | calibration logic `annec_cal` and its d_cosim wrapper |
+| `model/` | real-number channel model, its block runs and long records |
 | `benches/` | one ngspice deck a row of the specification, and shared fragments in `include/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners, run outside CI |
