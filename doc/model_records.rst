@@ -176,7 +176,9 @@ around the model at maximum gain with VMOSR at VSS, over 1,000 seeds at
 each corner (`make model-calibration`, commit 3a0c26e, 2026-12-21). The
 spreads of each corner come from 16 fixed-seed mismatch runs (seeds 1
 to 16) of the channel in reset at codes 31 to 48 and of the comparator
-bench. The comparator noise is the estimate of section 2, and the
+bench, under the sign-off tool's ngspice settings. The VGA offset sigma
+is larger than the 3.3 mV untrimmed sigma budgeted at the VGA input, and
+so are the offsets before trim. The comparator noise is the estimate of section 2, and the
 channel noise is that of the reset state from .noise. In the first 100
 seeds of each corner a biphasic 100 uV spike of 1 ms starts during the
 search, and the codes are compared with those of the same seeds
