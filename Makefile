@@ -15,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
 NUM_CORES ?= 2
 
-.PHONY: all rtl layout flow logic unit signoff test demo table pending crossings records plots clean
+.PHONY: all rtl layout flow logic unit signoff test demo table pending crossings records plots model-thd model-calibration clean
 
 all: rtl
 
@@ -89,6 +89,26 @@ crossings: rtl layout
 	$(PYTHON) tools/crossings.py
 
 # ----------------------------------------------------------------------
+# Long records on the model
+# ----------------------------------------------------------------------
+# Outside CI. Each runs the model bench for its parameter files first, and
+# the tables in doc/records/ are committed with the run that made them.
+RECORDS := doc/records
+
+model-thd: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p $(RECORDS)
+	$(PYTHON) model/records.py thd --table $(RECORDS)/model_thd.txt --plot doc/plots/model_thd.png
+
+model-calibration: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	signoff sim $(CONFIG) model -j 3
+	mkdir -p $(RECORDS)
+	$(PYTHON) model/records.py calibration --table $(RECORDS)/model_calibration.txt \
+	    --plot doc/plots/calibration_residual.png
+
+# ----------------------------------------------------------------------
 # Demonstration and datasheet
 # ----------------------------------------------------------------------
 demo: rtl
@@ -98,12 +118,12 @@ demo: rtl
 
 # Outside CI: time to record after a supply ramp and after a reset
 # release, and the electrode's loading, at every corner
-RECORDS := records/annec_records.toml
+RECORD_CONFIG := records/annec_records.toml
 
 records: rtl layout
-	signoff sim $(RECORDS) record_ramp --at release_at=500u,6 -j 3
-	signoff sim $(RECORDS) record_release -j 3
-	signoff sim $(RECORDS) electrode --at cdl=10p,30p,98p,300p,1n -j 3
+	signoff sim $(RECORD_CONFIG) record_ramp --at release_at=500u,6 -j 3
+	signoff sim $(RECORD_CONFIG) record_release -j 3
+	signoff sim $(RECORD_CONFIG) electrode --at cdl=10p,30p,98p,300p,1n -j 3
 
 plots: rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib

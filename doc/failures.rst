@@ -263,3 +263,41 @@ the block alone, channel-level ones on the sign-off benches.
      - Its transient of 2 ps, with 1 ps steps, met trouble at the first
        step on the drain of an input device.
      - A transient of 20 ps with 10 ps steps.
+
+5. Model
+================================================================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The in-place sweep of the pseudo-resistor chain ran for more than
+       ten minutes at tt and was stopped.
+     - A DC sweep in femtoampere steps fell back to gmin stepping at
+       every point.
+     - Four separate operating points (15 s).
+   * - The chain voltage at 8 fA read 49 mV in one run and 70 mV in
+       another, and that point converged only by the transient fallback.
+     - 8 fA is more than half the forward current of a chain device, where
+       one side of the chain saturates.
+     - Injected currents held to 2 fA and 4 fA of either sign.
+   * - The DC transfers of the VGA took 8 minutes at tt, against 27 s for
+       the same deck in plain ngspice.
+     - Under the sign-off tool's ngspice settings (ngbehavior=hsa) every
+       point of a DC sweep went through gmin stepping.
+     - Each transfer is taken from a 1 ms transient ramp of the input,
+       slow enough that the VGA follows it (27 s for all six codes).
+   * - The modelled residual after calibration reached 33.5 mV at tt over
+       1,000 seeds, with a DAC unit sigma of 6.1%.
+     - The bit weights were read from codes 0 and 63 and single bits,
+       where the output sits near 0.9 V and the VGA compresses.
+     - Weights read near code 32, across the carry from 31 to 32 for the
+       MSB (unit sigma 1.6%, worst residual 20.5 mV at tt).
+   * - The calibration record reached 81 mV at slow_cold.
+     - The comparator noise estimate from .noise reads 30 mV rms there,
+       because the input pair's gain to its drains at the balance point
+       is 0.01 over a band of 1.5 GHz.
+     - Not fixed. The record is also given with the tt estimate of
+       1.8 mV rms at every corner (25.9 mV at slow_cold).
