@@ -301,3 +301,10 @@ the block alone, channel-level ones on the sign-off benches.
        is 0.01 over a band of 1.5 GHz.
      - Not fixed. The record is also given with the tt estimate of
        1.8 mV rms at every corner (25.9 mV at slow_cold).
+   * - The logic bench found 8 code misses in 584 searches, all at
+       offsets 8 and 16 codes beyond the DAC range.
+     - The fifth-order fit of the VGA's transfer at maximum gain turns
+       back above about 42 mV at its input, so right_code() named a code
+       at the wrong end while the search ended at the saturated code.
+     - The model clamps the VGA input at the first turning point of the
+       fit on each side, so its transfer saturates (0 misses).

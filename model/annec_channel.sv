@@ -45,6 +45,8 @@ module annec_channel #(
     real    vga_square   [0:5];
     real    vga_cube     [0:5];
     real    vga_fifth    [0:5];
+    real    vga_low      [0:5];
+    real    vga_high     [0:5];
     real    dac_step, dac_weight [0:5], dac_half;
     real    lna_offset, vga_offset, comparator_offset;
     real    noise_record_rms, noise_record_hz, noise_reset_rms, noise_reset_hz;
@@ -70,21 +72,20 @@ module annec_channel #(
         if (handle == 0)
             $fatal(1, "annec_channel: can't open %s", parameter_file);
         line_number = 0;
-        while (!$feof(handle)) begin
-            line = "";
-            if ($fgets(line, handle) == 0)
-                break;
+        line = "";
+        while ($fgets(line, handle) != 0) begin
             line_number++;
             name = "";
             rest = "";
             count = $sscanf(line, "%s", name);
-            if (count < 1 || name.len() == 0 || name.substr(0, 0) == "#")
-                continue;
-            count = $sscanf(line, "%s %g %s", name, value, rest);
-            if (count < 2 || (count == 3 && rest.substr(0, 0) != "#"))
-                $fatal(1, "annec_channel: %s line %0d is not 'name value'", parameter_file, line_number);
-            table_name.push_back(name);
-            table_value.push_back(value);
+            if (count >= 1 && name.len() != 0 && name.substr(0, 0) != "#") begin
+                count = $sscanf(line, "%s %g %s", name, value, rest);
+                if (count < 2 || (count == 3 && rest.substr(0, 0) != "#"))
+                    $fatal(1, "annec_channel: %s line %0d is not 'name value'", parameter_file, line_number);
+                table_name.push_back(name);
+                table_value.push_back(value);
+            end
+            line = "";
         end
         $fclose(handle);
     endfunction
@@ -101,6 +102,22 @@ module annec_channel #(
 
     function automatic real noise_normal();
         return $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    // The fitted polynomial turns back beyond the swept range, where the
+    // VGA itself saturates. Its input is clamped at the first turning
+    // point on each side, so the static transfer stays monotonic.
+    function automatic real slope_at(input int code, input real volts);
+        return 1.0 + 2.0 * vga_square[code] * volts + 3.0 * vga_cube[code] * volts ** 2
+               + 5.0 * vga_fifth[code] * volts ** 4;
+    endfunction
+
+    function automatic real turning_point(input int code, input real direction);
+        real volts;
+        volts = 0.0;
+        while (volts < 1.0 && slope_at(code, direction * (volts + 1.0e-4)) > 0.0)
+            volts += 1.0e-4;
+        return direction * volts;
     endfunction
 
     function automatic void load();
@@ -122,6 +139,8 @@ module annec_channel #(
             vga_square[code]  = required($sformatf("vga_square_%0d", code));
             vga_cube[code]    = required($sformatf("vga_cube_%0d", code));
             vga_fifth[code]   = required($sformatf("vga_fifth_%0d", code));
+            vga_high[code]    = turning_point(code, 1.0);
+            vga_low[code]     = turning_point(code, -1.0);
         end
         dac_step         = required("dac_step");
         dac_half         = required("dac_half");
@@ -195,7 +214,10 @@ module annec_channel #(
         return dac_step * (set_units - all_units / 2.0 - (half_on ? dac_half : 0.0));
     endfunction
 
-    function automatic real vga_static(input int code, input real volts);
+    function automatic real vga_static(input int code, input real input_volts);
+        real volts;
+        volts = (input_volts > vga_high[code]) ? vga_high[code]
+              : (input_volts < vga_low[code])  ? vga_low[code] : input_volts;
         return vga_gain[code] * (volts + vga_square[code] * volts ** 2
                                  + vga_cube[code] * volts ** 3 + vga_fifth[code] * volts ** 5);
     endfunction
