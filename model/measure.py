@@ -126,6 +126,14 @@ def fit_transfer(volts_in, volts_out):
         float(coefficients[4] / slope)
 
 
+def integrator_noise(density, seconds):
+    """rms of white noise of this density, in V/sqrt(Hz), integrated for
+    the given time, whose noise bandwidth is 1/(2 T)."""
+    if not (density > 0 and seconds > 0 and math.isfinite(density) and math.isfinite(seconds)):
+        raise MeasureError(f"an integrator needs a positive density and time, not {density} and {seconds}")
+    return density * math.sqrt(1.0 / (2.0 * seconds))
+
+
 def fit_chain(volts, amperes):
     """Fit i = g1 v + g3 v^3 to a pseudo-resistor chain, returning the
     small-signal resistance 1/g1 and the ratio g3/g1 in 1/V^2."""

@@ -226,40 +226,49 @@ def vga_deck(out, vdd):
 
 
 def comparator_deck():
-    """Comparator evaluating at its balance point, for an input-referred
-    noise estimate. ngspice has no periodic noise analysis."""
+    """Comparator noise estimate for its integration phase. ngspice has no
+    periodic noise analysis, so the input pair's white noise is taken by
+    .noise on a copy of the pair and its tail with the drains held near
+    VDD, as at the start of integration. It is integrated over the noise
+    bandwidth 1/(2 T) of an integrator that runs for T, which is read from
+    a transient of the comparator itself, from the clock edge until the
+    drains' common mode has fallen by a quarter of VDD, where the latch
+    devices take over."""
     return """\
 Vdd   vdd   0  {vdd}
 Vcm   cm    0  {vcm}
-Vclk  clk   0  {vdd}
-Vp    src_p cm dc 0 ac 1
-Rp    src_p inp 10k
+Vclk  clk   0  PULSE(0 {vdd} 10n 50p 50p 20n 40n)
+Rp    cm    inp 10k
 Rn    cm    inn 10k
 Cp    inp   0  1p
 Cn    inn   0  1p
 xdut  vdd 0 inp inn clk out annec_comparator
 xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
+* input stage copy with its drains near VDD
+Vip   gate_p cm  dc 0 ac 1
+XP1   drain_p gate_p tail 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2   drain_n cm     tail 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP0   tail    vdd    0    0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+RDP   vdd drain_p 1k noisy=0
+RDN   vdd drain_n 1k noisy=0
+
 .options sparse
 .control
 set num_threads=1
 op
-let latch_v = v(xdut.lp) - v(xdut.ln)
-echo "balance_v = $&latch_v"
-ac dec 10 1k 10g
-let pair_gain = abs(v(xdut.dp,xdut.dn))
-meas ac low_gain find pair_gain at=1k
-let edge_gain = low_gain/sqrt(2)
-let pair_hz = 0
-meas ac pair_hz when pair_gain=$&edge_gain fall=1
-echo "pair_hz = $&pair_hz"
-echo "pair_gain = $&low_gain"
-set pair_text = "$&pair_hz"
-if pair_hz > 1e3
-  noise v(xdut.dp,xdut.dn) vp dec 10 1k $pair_text
-  let comparator_rms = inoise_total
-  echo "comparator_rms = $&comparator_rms"
-end
+noise v(drain_p,drain_n) vip dec 10 1meg 100meg
+setplot noise1
+let white_nv = 1e9*inoise_spectrum[length(inoise_spectrum) - 1]
+echo "pair_white_nv = $&white_nv"
+tran 5p 40n 0 5p
+let drains = (v(xdut.dp) + v(xdut.dn))/2
+let edge_v = v(vdd)[0]/2
+let fall_v = 0.75*v(vdd)[0]
+meas tran clock_s when v(clk)=$&edge_v rise=1
+meas tran integrate_s when drains=$&fall_v fall=1
+let integrate_ns = 1e9*(integrate_s - clock_s)
+echo "integrate_ns = $&integrate_ns"
 .endc
 .end
 """
@@ -392,9 +401,10 @@ def block_runs(rundir, header, netlist, vdd):
     parameters.update(noise_reset_hz=noise_hz)
 
     # Comparator noise estimate
-    figures = run_deck("comparator", "Comparator noise at its balance point", comparator_deck(),
+    figures = run_deck("comparator", "Comparator noise over its integration phase", comparator_deck(),
                        rundir, header, netlist, channel=False)
-    (comparator_rms,) = measure.require(figures, ["comparator_rms"], "comparator")
+    white_nv, integrate_ns = measure.require(figures, ["pair_white_nv", "integrate_ns"], "comparator")
+    comparator_rms = measure.integrator_noise(white_nv * 1e-9, integrate_ns * 1e-9)
     parameters.update(comparator_noise_rms=comparator_rms, comparator_offset=0.0)
 
     # Spreads come from the mismatch runs of the calibration record

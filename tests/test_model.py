@@ -163,3 +163,15 @@ def test_gain_error_is_a_magnitude_either_way():
     assert measure.gain_error_db(1.0, 2.0) == pytest.approx(6.0206, abs=1e-3)
     with pytest.raises(MeasureError):
         measure.gain_error_db(0.0, 1.0)
+
+
+def test_integrator_noise_of_a_known_density():
+    # 10 nV/sqrt(Hz) over 0.5 ns: bandwidth 1 GHz, 316 uV
+    assert measure.integrator_noise(10e-9, 0.5e-9) == pytest.approx(316.2e-6, rel=1e-3)
+    assert measure.integrator_noise(10e-9, 2e-9) == pytest.approx(158.1e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("density, seconds", [(0, 1e-9), (1e-9, 0), (-1e-9, 1e-9), (float("nan"), 1e-9)])
+def test_integrator_noise_needs_positive_inputs(density, seconds):
+    with pytest.raises(MeasureError):
+        measure.integrator_noise(density, seconds)
