@@ -154,7 +154,27 @@ real-number model with parameters from block runs at that corner.
 4.2 Linear output range
 ----------------------------------------------------------------
 
-LINEAR_RANGE_PLACEHOLDER
+The linear output range below is the largest differential output, up to
+1 Vpp and rounded down to 50 mV, at which the extracted VGA's own DC
+transfer at that code keeps THD at or below -40 dB. It comes from the
+model's THD record (`make model-thd` on the tt parameters of commit
+b4daeb3), whose VGA transfers are block runs of the extracted VGA.
+
+======  ==========  ==================
+Code    VGA gain    Linear range, Vpp
+======  ==========  ==================
+0       0 dB        0.15
+1       6 dB        0.20
+2       12 dB       1.00
+3       18 dB       1.00
+4       24 dB       1.00
+5       30 dB       1.00
+======  ==========  ==================
+
+At codes 0 and 1 each port of the VGA sees most of the output swing,
+and an even-order term of the extracted VGA's transfer sets the range
+(at code 0 the output reads +0.649 V at +0.6 V of input and -0.478 V at
+-0.6 V). Its cause was not studied.
 
 4.3 Electrode loading
 ----------------------------------------------------------------
@@ -249,12 +269,69 @@ with the extracted VGA).
 5. Model
 ================================================================
 
-MODEL_PLACEHOLDER
+The real-number model annec_channel (model/annec_channel.sv) follows
+the channel's equations with a fixed time step of 100 ns and runs in
+Icarus Verilog. The LNA gain is the design equation
+
+    A_LNA = (Cs / Cf) x |T / (1 + T)| x Cdl / (Cdl + Cp + Cin)
+
+with Cs = 10.004 pF and Cf = 90.6 fF held as constants, so that a drawn
+capacitor that differs from the design shows up as a gain error. The
+loop gain T and the input capacitance Cin, the band edges, the chain's
+nonlinearity, the VGA's gain, band edge and DC transfer at every code,
+the DAC step and HALF, and the noise while recording and in reset are
+read from block runs of the corner on the sign-off netlist, with the
+extracted VGA. The comparator noise is an estimate: the input pair's
+white noise from .noise, with its drains near VDD as at the start of
+integration, over the noise bandwidth 1/(2 T) of its integration time
+T from a transient of the comparator. The model's equations, its
+interface and the block runs are described in the model records
+(Annec channel model and its records, sections 1 and 2).
+
+MODEL_FIGURES_PLACEHOLDER
 
 6. Calibration logic
 ================================================================
 
-LOGIC_PLACEHOLDER
+annec_cal (rtl/annec_cal.sv) is the binary search of section 3.2, with
+its ports in section 2. It has 24 flip-flops after synthesis.
+
+6.1 Logic bench and reset test
+----------------------------------------------------------------
+
+The logic bench (benches/annec_cal_tb.sv) runs annec_cal in Icarus
+around the model at its tt parameters. It runs 584 searches with offsets
+from four codes below the DAC range to four codes above it, four at
+each code, and four far beyond either end, once without noise and once
+with 1 mVrms at the comparator and 0.3 mVrms of channel noise. A final
+code passes when it equals the model's right code, or lies one code away
+while zero lies within four noise sigmas plus a tenth of a step of the
+rounding boundary between the two codes. The bench also checks every
+bit against the majority of its three decisions, three CKC pulses a bit
+at SETTLE and GAP cycles, HALF high during the search only, and the
+search length. The reset test (benches/annec_cal_reset_tb.sv) holds
+rst_n low with every other input unknown or toggling, releases it with
+the clock running, and counts outputs that are unknown or floating.
+
+LOGIC_FIGURES_PLACEHOLDER
+
+6.2 Implementation
+----------------------------------------------------------------
+
+annec_cal is taken through the stock OpenROAD flow on the sky130hd cells
+by flow/run.sh (`make flow`), from the same source. The clock is 1 MHz,
+and every delay is derated by 5% at both corners. The kit has no
+Liberty views at 1.71 V or 1.89 V, so the slow corner uses
+sky130_fd_sc_hd__ss_100C_1v60 and the fast corner
+sky130_fd_sc_hd__ff_n40C_1v95, each beyond the channel's range. The
+flow's own reports give the figures below. The flow result
+(annec_cal in the stock flow, sections 2 and 3) gives the constraints
+and the count of violations.
+
+FLOW_FIGURES_PLACEHOLDER
+
+.. image:: plots/annec_cal_layout.png
+   :width: 40%
 
 7. Blocks
 ================================================================

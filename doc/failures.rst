@@ -299,8 +299,10 @@ the block alone, channel-level ones on the sign-off benches.
      - The comparator noise estimate from .noise reads 30 mV rms there,
        because the input pair's gain to its drains at the balance point
        is 0.01 over a band of 1.5 GHz.
-     - Not fixed. The record is also given with the tt estimate of
-       1.8 mV rms at every corner (25.9 mV at slow_cold).
+     - The estimate now takes the white noise of a copy of the input pair
+       with its drains near VDD, as at the start of integration, over the
+       noise bandwidth of the comparator's integration time from a
+       transient (0.62 mV rms at slow_cold, worst residual 20.3 mV).
    * - The logic bench found 8 code misses in 584 searches, all at
        offsets 8 and 16 codes beyond the DAC range.
      - The fifth-order fit of the VGA's transfer at maximum gain turns

@@ -123,12 +123,16 @@ model --corner tt`). The model read 70.29 dB against 64.37 dB on the
 transistors, a gain error of 5.92 dB, so the row fails as it must.
 
 The comparator noise is an estimate, because ngspice has no periodic
-noise analysis. It is the input-referred noise of .noise at the
-comparator's balance point with CKC high, integrated from 1 kHz to the
--3 dB frequency of the input pair's gain to its drains. At that point
-the pair's gain is only 0.01 to 0.09, so the estimate is pessimistic.
-At slow_cold it reads 30 mV rms over a band of 1.5 GHz and is not
-usable there.
+noise analysis and its devices are silent in transient. The deck
+comparator takes the white noise density of a copy of the comparator's
+input pair and tail, with the drains held near VDD as at the start of
+integration, from .noise at 100 MHz, and the integration time T of the
+comparator itself from a transient, from the clock edge until the
+drains' common mode has fallen by a quarter of VDD, where the latch
+devices take over. The estimate is that density over the noise
+bandwidth 1/(2 T) of an integrator. A first estimate took .noise at
+the comparator's balance point with CKC high, where the pair has almost
+no gain, and read 30 mV rms at slow_cold (design failures, section 5).
 
 3. THD record
 ================================================================
@@ -173,7 +177,7 @@ doc/records/model_thd.txt.
 
 The calibration record runs annec_cal (rtl/annec_cal.sv) in Icarus
 around the model at maximum gain with VMOSR at VSS, over 1,000 seeds at
-each corner (`make model-calibration`, commit 3a0c26e, 2026-12-21). The
+each corner (`make model-calibration`, commit 0046dd5, 2026-12-21). The
 spreads of each corner come from 16 fixed-seed mismatch runs (seeds 1
 to 16) of the channel in reset at codes 31 to 48 and of the comparator
 bench, under the sign-off tool's ngspice settings. The VGA offset sigma
@@ -192,26 +196,24 @@ LNA offset sigma            0.81 mV     0.82 mV     0.81 mV
 VGA port 1 offset sigma     4.87 mV     4.99 mV     4.83 mV
 Comparator offset sigma     1.42 mV     1.39 mV     1.81 mV
 DAC unit sigma              1.6%        1.8%        1.4%
-Comparator noise estimate   1.8 mVrms   30.1 mVrms  0.8 mVrms
+Comparator noise estimate   0.70 mVrms  0.62 mVrms  0.82 mVrms
 Reset noise at comparator   2.7 mVrms   2.7 mVrms   2.8 mVrms
 Worst offset before trim    583 mV      596 mV      578 mV
-Worst residual              20.5 mV     81.4 mV     17.6 mV
-Residual sigma              8.1 mV      20.1 mV     7.9 mV
-Seeds over 30 mV            0           134         0
-Seeds off the right code    74          463         92
+Worst residual              19.4 mV     20.3 mV     17.6 mV
+Residual sigma              8.0 mV      8.7 mV      7.9 mV
+Seeds over 30 mV            0           0           0
+Seeds off the right code    67          67          92
 Codes moved by the spike    0 of 100    0 of 100    0 of 100
 ==========================  ==========  ==========  ==========
 
-The residual holds 30 mV at tt and fast_hot and misses it at slow_cold,
-where the comparator noise estimate is not usable (section 2). With the
-tt estimate of 1.8 mVrms at every corner (`python3 model/records.py
-calibration --reuse --comparator-noise 1.805e-3`, same spreads), the
-worst residual is 20.5 mV at tt, 25.9 mV at slow_cold and 23.5 mV at
-fast_hot, with no seed over 30 mV. The spike moves no code, because the
-LNA in reset passes no signal in the model. A single seed searched with
-VMOSR at its nominal value and the spike firing at 100 us (tt parameters
-without spreads, seed 4, `+recording`) ended at code 44 with
-342 mV at the output. The tables are in doc/records/.
+The residual holds 30 mV at every corner, with 9.7 mV of margin at
+worst. A seed off the right code ends one code away, where noise and the
+HALF unit's own error decide a code near a rounding boundary. The spike
+moves no code, because the LNA in reset passes no signal in the model. A
+single seed searched with VMOSR at its nominal value and the spike
+firing at 100 us (tt parameters without spreads, seed 4, `+recording`)
+ended at code 44 with 342 mV at the output. The table is in
+doc/records/model_calibration.txt.
 
 .. image:: plots/calibration_residual.png
    :width: 70%
