@@ -80,8 +80,8 @@ extracted netlist.
 
 ## 3. Use
 
-Two commands set everything up on a fresh machine with the SKY130 kit,
-ngspice 45, Verilator, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys
+The commands below run on a machine with the SKY130 kit,
+ngspice 45, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` with Yosys
 and OpenROAD, and `signoff`:
 
 | Command | What it does |
@@ -92,6 +92,10 @@ and OpenROAD, and `signoff`:
 | `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make model-thd` | runs the model bench at tt and the model's THD over frequency at every gain, outside CI, into `doc/records/` and `doc/plots/model_thd.png` |
+| `make logic` | runs the logic bench of `annec_cal` around the model and its reset test in Icarus |
+| `make records` | runs the time to record after a supply ramp and after a reset release, and the electrode loading, at every corner, outside CI |
+| `make plots` | runs the pass band at every gain and the noise at tt and writes the datasheet's curves to `doc/plots/` |
+| `make table` | writes the results of the last sign-off run into this page and the datasheet |
 | `make model-calibration` | runs the model bench at every corner, mismatch runs of the blocks and the trim search around the model over 1,000 seeds a corner, outside CI, into `doc/records/` and `doc/plots/calibration_residual.png` |
 
 `make test` is what continuous integration runs (`.ci/run`). While designing,
@@ -110,6 +114,7 @@ one bench at one corner is run with
 | `benches/` | one ngspice deck a row of the specification, and shared fragments in `include/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `crossings/` | configuration of the crossing corners, run outside CI |
+| `records/` | configuration and decks of the transistor records outside CI |
 | `tools/` | loop-break runner of the stability bench, crossings runner, flow report reader, plot and table scripts |
 | `tests/` | unit tests of the project's measurement code, with their cases, and the planted faults |
-| `doc/` | datasheet, flow result, design review, design failures and plots |
+| `doc/` | datasheet, model records, flow result, design review, design failures, plots and the tables of the long records |
