@@ -78,8 +78,12 @@ The table below lists the findings of the first review.
        step, and binary carries add their own error.
      - serious
      - HALF adds half a step during the search, DAC units of 20 um2.
-     - offset_trim at every corner. Today the residual before the
-       release is within 16.3 mV over all 30 samples.
+     - offset_trim at every corner, and the logic bench, which checks
+       every final code of 584 searches against the model's right code
+       within the rounding that HALF gives. Today the residual before
+       the release is within 16.3 mV over all 30 samples, the logic
+       bench finds no failure (1,168 with the planted inverted decision), and the modelled residual after
+       calibration is 20.3 mV at worst over 1,000 seeds a corner.
    * - R7
      - function and offset_trim: a search right after the VMOSR release
        trims a pedestal that decays over seconds.
@@ -93,9 +97,11 @@ The table below lists the findings of the first review.
        and compresses beyond about 0.2 Vpp.
      - serious
      - The datasheet states the linear range at each gain.
-     - thd at maximum gain. Today thd is -66.0 dB at worst
-       (slow_cold). The linear range per gain is from the VGA block
-       bench of the first cut and was not rerun on the drawn VGA.
+     - thd at maximum gain, and the model's THD record from 1 Hz to
+       5 kHz at every gain at its stated level. Today thd is
+       -66.0 dB at worst. On the extracted VGA the stated range is
+       0.15 Vpp at 0 dB, 0.20 Vpp at 6 dB and 1 Vpp from 12 dB upward,
+       and the model holds -40.4 dB at worst at those levels.
    * - R9
      - power at tt with CKC low from the start: the NAND latch keeps its
        symmetric operating point in a noiseless transient.
@@ -113,9 +119,9 @@ The table below lists the findings of the first review.
      - serious
      - function, spikes and calibration start from the operating point
        with VMOSR at VSS and run the logic clock only during the search.
-     - .ci/run prints the wall time of each sign-off run. Today 36 s for
-       the drawn VGA and 1,467 s for the channel, three planted faults
-       included.
+     - .ci/run prints the wall time of each sign-off run. Today 32 s for
+       the drawn VGA and 1,308 s for the channel, four planted faults,
+       the model, the logic bench and the flow included.
 
 2. Second review
 ================================================================
@@ -159,8 +165,10 @@ The table below lists the three cases of the second reading.
      - serious
      - annec_cal takes three decisions a bit, GAP cycles (10 us) apart,
        and keeps the majority.
-     - The model's noise check is not built yet and stands in the
-       pending list.
+     - The model's calibration record, with comparator noise of 0.62
+       to 0.82 mVrms (an estimate from .noise over the integration
+       time) and 2.7 to 2.8 mVrms of reset noise at the comparator.
+       Today the worst residual is 20.3 mV over 1,000 seeds a corner.
 
 3. Review of the first cut
 ================================================================
@@ -226,9 +234,11 @@ around the release. The table below lists its seven findings.
        gate ramp of about 70 us.
      - offset_trim after the release at every corner, with offset_raw
        beside it. Today the release moves the output by 12.6 mV at
-       worst, and offset_raw spans 18.9 mV to 308.6 mV.
-       The model's run over many seeds with noise and a spike is not
-       built yet.
+       worst, and offset_raw spans 18.9 mV to 308.6 mV. The model's
+       calibration record over 1,000 seeds a corner, with comparator
+       and reset noise, reads 20.3 mV at worst, and a 100 uV spike
+       during the search moves no code in 100 seeds a corner. The same
+       search in the recording state ended 342 mV off in the model.
    * - C5
      - Input pair and cascode shared 0.33 V at fast_hot, leaving the LNA
        at 37.6 dB and function at -1.38 dB.
@@ -264,9 +274,13 @@ around the release. The table below lists its seven findings.
 ================================================================
 
 Every figure of today comes from the sign-off runs of .ci/run on a clean
-clone of commit 12f57ba (2026-12-21), both configurations. The channel
-run took 1,467 s, with the crossings running beside it for its first
-nine minutes. The crossing figure of C5 comes from `make crossings` on
-the same commit (doc/crossings.rst). The failing cases quote the first
-cut's sign-off run of commit 5ad9f00 and, for C4, the release probes
-made on the calibration deck at tt while the gate ramp was chosen.
+clone of commit f95160b (2026-12-21), both configurations, with SIGNOFF
+PASS for each. The channel run took 1,308 s and the drawn VGA 32 s, and
+.ci/run took 1,356 s in all, the four planted faults of the channel
+included. The modelled residuals and the spike come from
+`make model-calibration` on commit 0046dd5, the THD levels from
+`make model-thd` on the tt parameters of commit b4daeb3, and the
+crossing figure of C5 from `make crossings` on commit 12f57ba, whose
+circuits are those of today. The failing cases quote the first cut's
+sign-off run of commit 5ad9f00 and, for C4, the release probes made on
+the calibration deck at tt while the gate ramp was chosen.

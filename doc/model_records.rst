@@ -12,7 +12,7 @@ parameters are read at time 0 from a text file of "name value" lines in
 SI units, named by the plusarg +annec_params. The model bench writes one
 such file at each corner from block runs of that corner (section 2).
 
-The LNA mid-band gain is the design equation
+The LNA mid-band gain is the design equation::
 
     A_LNA = (Cs / Cf) x |T / (1 + T)| x Cdl / (Cdl + Cp + Cin)
 

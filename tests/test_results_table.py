@@ -78,7 +78,7 @@ def test_readme_table_takes_each_corner_worst(tmp_path):
     path.write_text(VALUES)
     values = results_table.load_values(path)
     table = results_table.readme_table([AT_MOST], values, {"noise": "met on the schematic"})
-    assert "| noise | <= 5 | 3.1 | - | 3.3 | uVrms | met on the schematic |" in table
+    assert "| noise | <= 5 | 3.1 | - | 3.3 | uVrms | channel, VGA extracted | met on the schematic |" in table
 
 
 def test_sheet_table_min_typ_max(tmp_path):

@@ -106,7 +106,24 @@ def limit_text(spec):
 
 
 def figure(value):
-    return "-" if value is None else f"{value:.4g}"
+    if value is None:
+        return "-"
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
+
+
+# What each bench simulates, by the figure's bench
+SOURCES = {
+    "gain_steps": "extracted VGA",
+    "comparator": "schematic",
+    "model":      "model against the channel",
+    "logic":      "logic around the model",
+    "flow":       "routed logic",
+}
+CHANNEL = "channel, VGA extracted"
+
+
+def source(spec):
+    return SOURCES.get(spec.get("figure", "").split(".")[0], CHANNEL)
 
 
 def corners_of(spec):
@@ -117,8 +134,8 @@ def corners_of(spec):
 # README table
 # ----------------------------------------------------------------------
 def readme_table(specs, values, status):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Status |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Simulated | Status |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for spec in specs:
         entry = values.get(spec["name"], {"corners": {}})
         cells = []
@@ -127,7 +144,7 @@ def readme_table(specs, values, status):
             cells.append(figure(worst(spec, found)) if found else "-")
         label = spec.get("about", spec["name"])
         lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells)
-                     + f" | {spec.get('unit', '')} | {status.get(label, 'not in the run')} |")
+                     + f" | {spec.get('unit', '')} | {source(spec)} | {status.get(label, 'not in the run')} |")
     return "\n".join(lines)
 
 
@@ -135,7 +152,7 @@ def readme_table(specs, values, status):
 # Datasheet table
 # ----------------------------------------------------------------------
 def sheet_table(specs, values):
-    header = ["Row", "Corner", "Min", "Typ", "Max", "Unit", "Limit", "Netlist"]
+    header = ["Row", "Corner", "Min", "Typ", "Max", "Unit", "Limit", "Simulated"]
     body = []
     for spec in specs:
         entry = values.get(spec["name"])
@@ -148,7 +165,7 @@ def sheet_table(specs, values):
                 body.append([spec["name"], corner, "-", "-", "-", spec.get("unit", ""), limit_text(spec), "not run"])
                 continue
             body.append([spec["name"], corner, figure(min(found)), figure(statistics.median(found)),
-                         figure(max(found)), spec.get("unit", ""), limit_text(spec), entry["netlist"]])
+                         figure(max(found)), spec.get("unit", ""), limit_text(spec), source(spec)])
     widths = [max(len(row[column]) for row in [header] + body) for column in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
     text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -160,12 +177,12 @@ def sheet_table(specs, values):
 # ----------------------------------------------------------------------
 # Writing between markers
 # ----------------------------------------------------------------------
-def replace_between(text, begin, end, block, name):
+def replace_between(text, begin, end, block, name, gap=""):
     if begin not in text or end not in text:
         raise TableError(f"{name} has no results markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    return f"{head}{begin}\n{block}\n{end}{tail}"
+    return f"{head}{begin}\n{gap}{block}\n{gap}{end}{tail}"
 
 
 def commit():
@@ -186,15 +203,17 @@ def main(argv):
         stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime).strftime("%Y-%m-%d")
         source = f"the run `signoff run {config}` of {stamp} on commit {commit()}"
         readme_block = (f"The table below was written by `make table` from {source}. Each figure is the "
-                        f"worst of its runs at that corner (over gains, samples and `at` values), and "
-                        f"the status column is the run's own.\n\n{readme_table(specs, values, status)}")
+                        f"worst of its runs at that corner (over gains, samples and `at` values), the "
+                        f"simulated column says what the bench runs (the sign-off counts the channel with "
+                        f"its extracted VGA as the schematic), and the status column is the run's own.\n\n{readme_table(specs, values, status)}")
         sheet_block = (f"The table below was written by `make table` from {source}. Min and Max are the "
                        f"least and greatest of the row's runs at that corner, over its gain codes, `at` "
                        f"values and mismatch samples, and Typ is their median. A row with one run at a "
                        f"corner shows the same figure three times.\n\n{sheet_table(specs, values)}")
         readme_path, sheet_path = pathlib.Path(readme), pathlib.Path(sheet)
         readme_text = replace_between(readme_path.read_text(), README_BEGIN, README_END, readme_block, readme)
-        sheet_text = replace_between(sheet_path.read_text(), SHEET_BEGIN, SHEET_END, sheet_block, sheet)
+        # reStructuredText comments need a blank line before the text
+        sheet_text = replace_between(sheet_path.read_text(), SHEET_BEGIN, SHEET_END, sheet_block, sheet, "\n")
     except (OSError, TableError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
