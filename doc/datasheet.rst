@@ -81,8 +81,9 @@ decides one bit a step from the MSB. Each step waits SETTLE clock cycles
 (30), then takes three comparator decisions GAP cycles (10) apart and
 keeps their majority. A decision of 1 (positive output) clears the bit
 under test. HALF adds half a DAC step while the search runs, so that the
-search rounds instead of truncating. The search takes 317 cycles, or
-317 us at 1 MHz. HALF then falls and VMOSR is raised to its nominal
+search rounds instead of truncating. The search takes
+6 (SETTLE + 2 GAP + 1) = 306 clock cycles, or 306 us at 1 MHz, which the
+logic bench checks. HALF then falls and VMOSR is raised to its nominal
 value.
 
 3.3 Reset
@@ -120,7 +121,7 @@ Start                                            tt         slow_cold  fast_hot
 ===============================================  =========  =========  =========
 Reset release, electrode settled                 86.8 us    89.9 us    83.6 us
 Supply ramp, VMOSR released 0.5 ms later         7.75 s     7.86 s     5.80 s
-Supply ramp, VMOSR held at VSS for 6 s           6 s        6 s        6 s
+Supply ramp, VMOSR held at VSS for 6 s           6.0 s      6.0 s      6.0 s
 ===============================================  =========  =========  =========
 
 The electrode sets the time after a supply ramp. As the LNA inputs rise
@@ -131,7 +132,7 @@ too early, the LNA passes that drift at 40 dB and the output sits at a
 rail for several seconds. VMOSR should therefore be held at VSS for 6 s
 after power-up, and the search run at the end of that time. Released at
 6 s, the output never leaves its linear range and the channel records
-one reset release later. A search takes 317 us at 1 MHz, and the release
+one reset release later. A search takes 306 us at 1 MHz, and the release
 adds the time in the first row.
 
 4. Characteristics
@@ -345,8 +346,8 @@ fast_hot     13.6 TOhm            2.1 TOhm             0.84 Hz
 ----------------------------------------------------------------
 
 The plot below shows a 100 uV spike train through the calibrated
-channel at 70 dB, from the spikes bench at tt (`make demo`, schematic
-with the extracted VGA).
+channel at 70 dB, from the spikes bench at tt (`make demo` on commit
+96556f4, schematic with the extracted VGA).
 
 .. image:: plots/spikes.png
    :width: 70%
