@@ -492,6 +492,7 @@ def main():
         params = rundir / f"annec_model_{corner}.params"
         write_parameters(params, parameters, corner)
         gain = model_gain(params, rundir)
+        equation = lna_equation(parameters)
     except (MeasureError, loopbreak.BreakError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -499,7 +500,7 @@ def main():
     transistor = notes["transistor_gain"]
     print(f"model_gain_db = {20 * math.log10(gain):.4f}")
     print(f"transistor_gain_db = {20 * math.log10(transistor):.4f}")
-    print(f"lna_equation_db = {20 * math.log10(lna_equation(parameters)):.4f}")
+    print(f"lna_equation_db = {20 * math.log10(equation):.4f}")
     print(f"transistor_lna_db = {20 * math.log10(notes['transistor_lna_gain']):.4f}")
     print(f"gain_error_db = {measure.gain_error_db(gain, transistor):.4f}")
     return 0

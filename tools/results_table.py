@@ -52,7 +52,7 @@ def load_values(values_path):
                 raise TableError(f"{values_path}: {record['row']} has the value {record['value']!r}") from None
             if not math.isfinite(value):
                 raise TableError(f"{values_path}: {record['row']} has the value {record['value']!r}")
-            entry = values.setdefault(record["row"], {"netlist": record["netlist"], "corners": {}})
+            entry = values.setdefault(record["row"], {"corners": {}})
             entry["corners"].setdefault(where[0], []).append(value)
     return values
 
