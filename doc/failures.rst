@@ -310,3 +310,8 @@ the block alone, channel-level ones on the sign-off benches.
        at the wrong end while the search ended at the saturated code.
      - The model clamps the VGA input at the first turning point of the
        fit on each side, so its transfer saturates (0 misses).
+   * - The model did not compile in Icarus 12, the version that Debian
+       installs, with "break statements not supported".
+     - The parameter reader left its line loop with break.
+     - The loop now runs while $fgets returns a line, with no break or
+       continue.
