@@ -31,8 +31,10 @@ Vmosrstep vmosr_dc 0    dc 0
 * The clock is a pulse source, so that each of its edges is a breakpoint
 * of the transient. A digital oscillator let the solver step over whole
 * CKC pulses once the analog nodes were quiet, and the search then read a
-* stale comparator decision.
-Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 1n 1n 0.5u 1u {clock_cycles})
+* stale comparator decision. The clock only reaches the bridge, so its
+* edges are 100 ns: with 1 ns edges the steps cut at each breakpoint cost
+* the calibration bench 2.7 times the CPU for the same trim.
+Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 100n 100n 0.4u 1u {clock_cycles})
 
 * Verilator sees no edge at time zero, so rst_n starts high and falls
 * once to reset the logic before its clock runs.
