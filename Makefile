@@ -73,13 +73,22 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 # Every configuration is run whole and timed, because the length of the
-# sign-off run is a budget of its own.
+# sign-off run is a budget of its own: CPU seconds of signoff and every
+# simulation it waited for, summed over the configurations.
+CPU_BUDGET := 9000
+
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do \
+	@status=0; total=0; for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
-	    signoff run $$config || status=$$?; \
-	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; \
-	done; exit $$status
+	    /usr/bin/time -f "%U %S" -o build/signoff_cpu.txt signoff run $$config || status=$$?; \
+	    cpu=$$(tail -n 1 build/signoff_cpu.txt | awk '{ printf "%d", $$1 + $$2 + 0.5 }'); \
+	    total=$$(( total + cpu )); \
+	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s, CPU time: $$cpu s"; \
+	done; \
+	echo "signoff CPU time of every configuration: $$total s (budget $(CPU_BUDGET) s)"; \
+	if [ $$total -gt $(CPU_BUDGET) ]; then \
+	    echo "signoff: CPU time over its budget of $(CPU_BUDGET) s, which a 2-core machine can't finish in CI's time"; \
+	fi; exit $$status
 
 test: unit pending signoff
 
