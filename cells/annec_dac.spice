@@ -232,9 +232,10 @@ XIH     HALF  HALFB VDD VSS annec_dac_inv
 * ----------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------
-* 30 kOhm each, for a unit drop near 1.44 mV
-XRLP    OUTP  VCM   VSS  sky130_fd_pr__res_high_po w=1 l=92
-XRLN    OUTN  VCM   VSS  sky130_fd_pr__res_high_po w=1 l=92
+* 22.5 kOhm each, for a unit drop near 1.07 mV and a half range near five
+* sigma of the untrimmed offset at tt
+XRLP    OUTP  VCM   VSS  sky130_fd_pr__res_high_po w=1 l=69
+XRLN    OUTN  VCM   VSS  sky130_fd_pr__res_high_po w=1 l=69
 
 * ----------------------------------------------------------------------
 * Wire loads
