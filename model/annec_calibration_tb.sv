@@ -64,8 +64,9 @@ module annec_calibration_tb;
         end
         if (!done)
             $fatal(1, "annec_calibration_tb: the search did not end");
-        $display("result code %0d right %0d raw %.6e residual %.6e cycles %0d",
-                 trim, channel.right_code(), raw, channel.residual(trim), cycles);
+        $display("result code %0d right %0d raw %.6e residual %.6e released %.6e cycles %0d",
+                 trim, channel.right_code(), raw, channel.residual(trim), channel.released(trim),
+                 cycles);
         $finish;
     end
 

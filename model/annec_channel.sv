@@ -48,7 +48,7 @@ module annec_channel #(
     real    vga_low      [0:5];
     real    vga_high     [0:5];
     real    dac_step, dac_weight [0:5], dac_half;
-    real    lna_offset, vga_offset, comparator_offset;
+    real    lna_offset, vga_offset, comparator_offset, pedestal;
     real    noise_record_rms, noise_record_hz, noise_reset_rms, noise_reset_hz;
     real    comparator_noise_rms;
     real    lna_gain, lna_sign;
@@ -168,6 +168,10 @@ module annec_channel #(
         for (int b = 0; b < 6; b++)
             dac_weight[b] = (2.0 ** b) + required("dac_unit_sigma") * $sqrt(2.0 ** b) * draw_normal();
         dac_half = dac_half * (1.0 + required("dac_unit_sigma") * draw_normal());
+
+        // The release pedestal is drawn last, so the earlier draws of a seed
+        // are those of the records made before it existed.
+        pedestal = required("pedestal") + required("pedestal_sigma") * draw_normal();
         loaded = 1;
     endfunction
 
@@ -184,6 +188,7 @@ module annec_channel #(
         lna_offset        = 0.0;
         vga_offset        = volts;
         comparator_offset = 0.0;
+        pedestal          = 0.0;
     endtask
 
     task set_noise(input real comparator_rms, input real channel_rms);
@@ -225,6 +230,17 @@ module annec_channel #(
     function automatic real residual(input int code);
         load();
         return vga_static(5, lna_offset + vga_offset + trim_volts(code, 1'b0));
+    endfunction
+
+    // The pedestal is left at the LNA output as the chains turn off, and
+    // is given at the output at maximum gain.
+    function automatic real pedestal_input();
+        return pedestal / vga_gain[5];
+    endfunction
+
+    function automatic real released(input int code);
+        load();
+        return vga_static(5, lna_offset + pedestal_input() + vga_offset + trim_volts(code, 1'b0));
     endfunction
 
     function automatic int right_code();
@@ -288,7 +304,8 @@ module annec_channel #(
         lna_smooth  += pole(lna_high_hz) * (lna_band - lna_smooth);
 
         // VGA
-        vga_input   = lna_smooth + lna_offset + vga_offset + trim_volts(int'(trim), half);
+        vga_input   = lna_smooth + lna_offset + (vmosr ? pedestal_input() : 0.0)
+                      + vga_offset + trim_volts(int'(trim), half);
         vga_smooth += pole(vga_high_hz[code]) * (vga_static(code, vga_input) - vga_smooth);
 
         // Channel noise, a first-order process of the state's own rms

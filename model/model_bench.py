@@ -407,9 +407,11 @@ def block_runs(rundir, header, netlist, vdd):
     comparator_rms = measure.integrator_noise(white_nv * 1e-9, integrate_ns * 1e-9)
     parameters.update(comparator_noise_rms=comparator_rms, comparator_offset=0.0)
 
-    # Spreads come from the mismatch runs of the calibration record
+    # Spreads and the release pedestal come from the mismatch runs of the
+    # calibration record
     parameters.update(lna_offset_sigma=0.0, vga_offset_sigma=0.0,
-                      comparator_offset_sigma=0.0, dac_unit_sigma=0.0)
+                      comparator_offset_sigma=0.0, dac_unit_sigma=0.0,
+                      pedestal=0.0, pedestal_sigma=0.0)
     return parameters, notes
 
 
@@ -422,6 +424,7 @@ ORDER = ["lna_loop_gain", "lna_loop_phase_deg", "lna_input_cap", "lna_low_hz", "
          ("gain", "high_hz", "square", "cube", "fifth")] + \
         ["vga_offset", "vga_offset_sigma", "dac_step", "dac_half", "dac_unit_sigma",
          "comparator_offset", "comparator_offset_sigma", "comparator_noise_rms",
+         "pedestal", "pedestal_sigma",
          "noise_record_rms", "noise_record_hz", "noise_reset_rms", "noise_reset_hz"]
 
 

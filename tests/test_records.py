@@ -24,7 +24,7 @@ def test_parameter_file_reads_and_garbage_fails(tmp_path):
             records.read_parameters(path)
 
 
-def sample(lna, vga, gain, step, unit_errors=(0,) * 6):
+def sample(lna, vga, gain, step, unit_errors=(0,) * 6, pedestal_mv=0.0):
     """Outputs of one mismatch sample at the codes near the centre."""
     weights = [2 ** b + error * math.sqrt(2 ** b) for b, error in enumerate(unit_errors)]
 
@@ -32,7 +32,7 @@ def sample(lna, vga, gain, step, unit_errors=(0,) * 6):
         chosen = sum(weight for b, weight in enumerate(weights) if code >> b & 1)
         return gain * (lna + vga + step * (chosen - sum(weights) / 2))
 
-    values = {"lna_offset": lna, "comparator_mv": 1.0}
+    values = {"lna_offset": lna, "comparator_mv": 1.0, "pedestal_mv": pedestal_mv}
     values.update({f"out_{code}": out(code) for code in records.OFFSET_CODES})
     return values
 
@@ -43,6 +43,15 @@ def test_spreads_of_known_samples():
     assert found["lna_offset_sigma"] == pytest.approx(math.sqrt(2) * 1e-3, rel=1e-6)
     assert found["vga_offset_sigma"] == pytest.approx(math.sqrt(2) * 2e-3, rel=1e-6)
     assert found["dac_unit_sigma"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pedestal_mean_and_spread_in_volts():
+    samples = [sample(0, 0, 32, 1e-3, pedestal_mv=value) for value in (1.0, 5.0, 3.0)]
+    found = records.spreads(samples, 32)
+    assert found["pedestal"] == pytest.approx(3e-3, rel=1e-9)
+    assert found["pedestal_sigma"] == pytest.approx(2e-3, rel=1e-9)
+    found = records.spreads(list(reversed(samples)), 32)
+    assert found["pedestal_sigma"] == pytest.approx(2e-3, rel=1e-9)
 
 
 def test_unit_spread_is_found_whatever_the_sign():
