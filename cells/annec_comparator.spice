@@ -16,10 +16,10 @@ XM1  DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XM2  DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 8 um2 a device for 1.7 mV sigma
 
 * Cross-coupled latch
-XM3  LN   LP   DP   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ long gate, offset divided by the pair gain
-XM4  LP   LN   DN   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ long gate, offset divided by the pair gain
-XM5  LN   LP   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ long gate, offset divided by the pair gain
-XM6  LP   LN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ long gate, offset divided by the pair gain
+XM3  LN   LP   DP   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 0.5 um2, mismatch reaches the input divided by the pair gain
+XM4  LP   LN   DN   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 0.5 um2, mismatch reaches the input divided by the pair gain
+XM5  LN   LP   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 0.5 um2, mismatch reaches the input divided by the pair gain
+XM6  LP   LN   VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 0.5 um2, mismatch reaches the input divided by the pair gain
 
 * Reset to VDD while CLK is low
 XM7  DP   CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets well within 500 ns
