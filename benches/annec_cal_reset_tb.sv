@@ -8,7 +8,7 @@ module annec_cal_reset_tb;
     // ------------------------------------------------------------------
     // Settings
     // ------------------------------------------------------------------
-    localparam real PERIOD         = 1000.0;    // ns, 1 MHz
+    localparam real PERIOD         = 4000.0;    // ns, 250 kHz
     localparam int  UNKNOWN_CYCLES = 4;
     localparam int  HOLD_CYCLES    = 8;
     localparam int  OBSERVE_CYCLES = 100;

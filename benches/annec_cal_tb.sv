@@ -8,7 +8,7 @@ module annec_cal_tb;
     // ------------------------------------------------------------------
     // Settings
     // ------------------------------------------------------------------
-    localparam real PERIOD         = 1000.0;    // ns, 1 MHz
+    localparam real PERIOD         = 4000.0;    // ns, 250 kHz
     localparam int  MODEL_SEED     = 1;
     localparam int  OFFSET_SEED    = 7;
     localparam int  FIRST_POSITION = -4;        // DAC codes, four beyond each end

@@ -28,7 +28,7 @@ module annec_calibration_tb;
         .trim(trim), .half(half), .ckc(ckc), .done(done)
     );
 
-    always #500 clk = ~clk;
+    always #2000 clk = ~clk;
 
     // ------------------------------------------------------------------
     // Spike during the search

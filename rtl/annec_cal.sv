@@ -3,8 +3,8 @@
 // ----------------------------------------------------------------------
 
 module annec_cal #(
-    parameter int SETTLE = 30,
-    parameter int GAP    = 10
+    parameter int SETTLE = 8,
+    parameter int GAP    = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,

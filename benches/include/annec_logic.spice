@@ -3,15 +3,16 @@
 * ----------------------------------------------------------------------
 * The logic runs in Verilator through d_cosim. Its clock runs only from
 * clock_on to clock_off, so that the recording after the search is not
-* broken into microsecond steps. Timing below is for SETTLE = 30 and
-* GAP = 10: the search takes about 320 cycles at 1 MHz.
+* broken into short steps. Timing below is for SETTLE = 8 and GAP = 3:
+* the search takes 90 cycles at 250 kHz and is done near 372 us.
+.param clock_period = 4u
 .param clock_on   = 8u
-.param clock_off  = 330u
-.param clock_cycles = {floor((clock_off - clock_on)/1e-6 + 0.5)}
+.param clock_off  = 400u
+.param clock_cycles = {floor((clock_off - clock_on)/clock_period + 0.5)}
 .param reset_on   = 1u
 .param reset_off  = 5u
 .param start_at   = 10u
-.param release_at = 330u
+.param release_at = 400u
 .param ckc_at     = 2u
 
 * the release time, as a node that the control sections can read
@@ -34,12 +35,13 @@ Vmosrstep vmosr_dc 0    dc 0
 * stale comparator decision. The clock only reaches the bridge, so its
 * edges are 100 ns: with 1 ns edges the steps cut at each breakpoint cost
 * the calibration bench 2.7 times the CPU for the same trim.
-Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 100n 100n 0.4u 1u {clock_cycles})
+Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 100n 100n {clock_period/2 - 100n} {clock_period} {clock_cycles})
 
 * Verilator sees no edge at time zero, so rst_n starts high and falls
 * once to reset the logic before its clock runs.
 Vrstn     rstn_a 0      PWL(0 {vdd} {reset_on} {vdd} {reset_on+1n} 0 {reset_off} 0 {reset_off+1n} {vdd})
-Vstart    start_a 0     PULSE(0 {vdd} {start_at} 1n 1n 2u 1)
+* start spans one rising clock edge
+Vstart    start_a 0     PULSE(0 {vdd} {start_at} 1n 1n {1.5*clock_period} 1)
 Vckcbench ckcb_a 0      PULSE(0 {vdd} {ckc_at} 1n 1n 1u 1)
 
 * Bridges switch at mid-rail with the 1 ns of a buffer, so that a logic
