@@ -41,7 +41,7 @@ CMP                output     comparator decision, held until the next evaluatio
 =================  =========  ===================================================
 
 The calibration logic annec_cal has the ports below. It runs from a
-1 MHz clock.
+250 kHz clock.
 
 =========  =========  ===================================================
 Port       Direction  Function
@@ -78,11 +78,11 @@ neither its noise nor a spike on the electrode reaches the comparator,
 while its output already holds the OTA offset that it keeps while
 recording. On start, annec_cal sets TRIM to 100000 and HALF high, then
 decides one bit a step from the MSB. Each step waits SETTLE clock cycles
-(30), then takes three comparator decisions GAP cycles (10) apart and
+(8), then takes three comparator decisions GAP cycles (3) apart and
 keeps their majority. A decision of 1 (positive output) clears the bit
 under test. HALF adds half a DAC step while the search runs, so that the
 search rounds instead of truncating. The search takes
-6 (SETTLE + 2 GAP + 1) = 306 clock cycles, or 306 us at 1 MHz, which the
+6 (SETTLE + 2 GAP + 1) = 90 clock cycles, or 360 us at 250 kHz, which the
 logic bench checks. HALF then falls and VMOSR is raised to its nominal
 value.
 
@@ -132,7 +132,7 @@ too early, the LNA passes that drift at 40 dB and the output sits at a
 rail for several seconds. VMOSR should therefore be held at VSS for 6 s
 after power-up, and the search run at the end of that time. Released at
 6 s, the output never leaves its linear range and the channel records
-one reset release later. A search takes 306 us at 1 MHz, and the release
+one reset release later. A search takes 360 us at 250 kHz, and the release
 adds the time in the first row.
 
 4. Characteristics
@@ -471,8 +471,9 @@ fault), the bench reports 1,168 failures.
 ----------------------------------------------------------------
 
 annec_cal is taken through the stock OpenROAD flow on the sky130hd cells
-by flow/run.sh (`make flow`), from the same source. The clock is 1 MHz,
-and every delay is derated by 5% at both corners. The kit has no
+by flow/run.sh (`make flow`), from the same source. The flow is
+constrained at 1 MHz, four times the operating clock, and every delay is
+derated by 5% at both corners. The kit has no
 Liberty views at 1.71 V or 1.89 V, so the slow corner uses
 sky130_fd_sc_hd__ss_100C_1v60 and the fast corner
 sky130_fd_sc_hd__ff_n40C_1v95, each beyond the channel's range. The
