@@ -263,6 +263,20 @@ the block alone, channel-level ones on the sign-off benches.
      - Its transient of 2 ps, with 1 ps steps, met trouble at the first
        step on the drain of an input device.
      - A transient of 20 ps with 10 ps steps.
+   * - The sign-off run took 15,570 CPU seconds, about 130 minutes on two
+       cores, and one calibration run 150 s at tt.
+     - The logic clock's 1 ns edges were breakpoints, and after each one
+       the solver restarts from steps of a fraction of a nanosecond, so
+       the 640 edges of a 1 MHz search made 12,800 time points on the whole
+       channel.
+     - Clock edges of 100 ns, which only the bridge sees (55 s for the same
+       trim), then a 250 kHz clock with SETTLE = 8 and GAP = 3, which keeps
+       the settling and decision spacing in time with a quarter of the
+       edges (about 30 s at tt, run alone).
+   * - A triangular logic clock (100 % edges) left the search unfinished.
+     - With no flat top, the solver's steps grew to half a clock period,
+       and the bridge missed clock edges between two time points.
+     - Edges of 100 ns with a flat top of the rest of each half period.
 
 5. Model
 ================================================================
