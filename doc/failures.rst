@@ -270,9 +270,10 @@ the block alone, channel-level ones on the sign-off benches.
        the 640 edges of a 1 MHz search made 12,800 time points on the whole
        channel.
      - Clock edges of 100 ns, which only the bridge sees (55 s for the same
-       trim), then a 250 kHz clock with SETTLE = 8 and GAP = 3, which keeps
+       trim, run alone), then a 250 kHz clock with SETTLE = 8 and GAP = 3, which keeps
        the settling and decision spacing in time with a quarter of the
-       edges (about 30 s at tt, run alone).
+       edges (55 s against 92 s for the 1 MHz deck, run side by side at
+       tt on a loaded machine).
    * - A triangular logic clock (100 % edges) left the search unfinished.
      - With no flat top, the solver's steps grew to half a clock period,
        and the bridge missed clock edges between two time points.
