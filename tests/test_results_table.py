@@ -100,3 +100,14 @@ def test_status_of_a_garbled_table_fails(tmp_path):
 def test_markers_missing_fail():
     with pytest.raises(results_table.TableError):
         results_table.replace_between("no markers", "<a>", "<b>", "x", "README.md")
+
+
+def test_project_rows_come_from_the_configuration(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('include = "x.toml"\n[[spec]]\nname = "psrr"\nfigure = "psrr.psrr_db"\nmin = 60\n')
+    assert [row["name"] for row in results_table.project_rows(path)] == ["psrr"]
+    path.write_text('include = "x.toml"\n')
+    assert results_table.project_rows(path) == []
+    path.write_text('[[spec]\nname = "psrr"\n')
+    with pytest.raises(results_table.TableError):
+        results_table.project_rows(path)

@@ -35,6 +35,15 @@ def load_rows(limits_path):
     return specs
 
 
+def project_rows(config_path):
+    """Rows that the project's configuration adds beside the locked ones."""
+    try:
+        with open(config_path, "rb") as handle:
+            return tomllib.load(handle).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{config_path}: {error}") from None
+
+
 def load_values(values_path):
     """Values of each row by corner, from the run's values.csv."""
     values = {}
@@ -197,7 +206,7 @@ def main(argv):
     limits, run, readme, sheet, config = argv[1:]
     run = pathlib.Path(run)
     try:
-        specs = load_rows(limits)
+        specs = load_rows(limits) + project_rows(config)
         values = load_values(run / "values.csv")
         status = load_status(run / "table.md")
         stamp = datetime.datetime.fromtimestamp((run / "values.csv").stat().st_mtime).strftime("%Y-%m-%d")
