@@ -21,19 +21,42 @@ XMB6     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=8     ad=0
 * First stage
 * ----------------------------------------------------------------------
 * tails of 2, 2 and 1.5 uA, wide for 0.1 V of Vds at 0 C
-XMT1_1     S1    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT1_2     S1    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT2_1     S2    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT2_2     S2    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Ports 1 and 2 have one tail a side, joined by the degeneration below.
+XMT1_1     S1A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT1_2     S1B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2_1     S2A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2_2     S2B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT3     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=3     l=2     ad=0.87   as=0.87   pd=6.58   ps=6.58
 
 * port 1, 16 um2 a device for offset
-XM1A     FA    INP   S1    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XM1B     FB    INN   S1    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM1A     FA    INP   S1A   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM1B     FB    INN   S1B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * port 2, a copy of port 1
-XM2A     FA    FBN   S2    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XM2B     FB    FBP   S2    VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM2A     FA    FBN   S2A   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* port degeneration
+* The switches short the split sources at codes 2 to 7. At code 0 a chain of
+* four triode devices joins them, at code 1 the outer two are shorted, for the
+* input ranges of the two lowest gains. Ports 1 and 2 are switched alike so
+* their distortion still cancels. A longer chain lifts the input range but
+* swings the sources lower, and at 0 C the tails then leave saturation, so
+* 7 um devices are the THD optimum at slow_cold.
+XMK1     S1A   SHORT S1B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.2 kOhm on, 0.3 % of the pair's gm
+XMK2     S2A   SHORT S2B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMR1_1   S1A   DEG   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 5 at code 0
+XMR1_2   D1A   DEG   D1M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR1_3   D1M   DEG   D1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR1_4   D1B   DEG   S1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_1   S2A   DEG   D2A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_2   D2A   DEG   D2M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_3   D2M   DEG   D2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_4   D2B   DEG   S2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMH1_1   S1A   SEL1  D1A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1 kOhm on, gm divided by 3 at code 1
+XMH1_2   D1B   SEL1  S1B   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMH2_1   S2A   SEL1  D2A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMH2_2   D2B   SEL1  S2B   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * port 3 at gm/Id near 9 keeps the full DAC swing linear
 XM3A     FA    TRP   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
@@ -227,6 +250,9 @@ XD3     G2B   G1    G0    SELB3 VDD VSS annec_vga_nand3
 XD4     G2    G1B   G0B   SELB4 VDD VSS annec_vga_nand3
 * codes 6 and 7 also select the 30 dB tap
 XD5     G1    G0    G2    SELB5 VDD VSS annec_vga_oai21
+* degeneration at codes 0 and 1
+XDG     G2    G1    DEG   VDD VSS annec_vga_nor2
+XSG     DEG   SHORT VDD VSS annec_vga_inv
 XS0     SELB0 SEL0  VDD VSS annec_vga_inv
 XS1     SELB1 SEL1  VDD VSS annec_vga_inv
 XS2     SELB2 SEL2  VDD VSS annec_vga_inv
@@ -258,6 +284,13 @@ XMP1     Y     A     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0
 XMP2     Y     B     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XMP3     Y     C     VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 .ends annec_vga_nand3
+
+.subckt annec_vga_nor2 A B Y VDD VSS
+XMN1     Y     A     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMN2     Y     B     VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMP1     Y     A     X1    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+XMP2     X1    B     VDD   VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+.ends annec_vga_nor2
 
 * Y = not(C and (A or B))
 .subckt annec_vga_oai21 A B C Y VDD VSS

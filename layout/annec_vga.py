@@ -325,8 +325,13 @@ def numbered(stem, count):
 PAIRS = ["XM2A", "XM1A", "XM3A", "XM2B", "XM1B", "XM3B"]
 INPUT_PAIRS = [(name, 2) for name in PAIRS] + [(name, 2) for name in reversed(PAIRS)]
 
+# Each port's chain mirrored about the row centre, ports 1 and 2 interleaved
+DEGENERATION = single("XMH1_1", "XMH2_1", "XMR1_1", "XMR2_1", "XMR1_2", "XMR2_2",
+                      "XMK1", "XMK2",
+                      "XMR2_3", "XMR1_3", "XMR2_4", "XMR1_4", "XMH2_2", "XMH1_2")
+
 SWITCHES = ["XT%s%d" % (side, index) for index in range(6) for side in "PN"]
-GATES = ["XI2", "XI1", "XI0", "XS0", "XS1", "XS2", "XS3", "XS4", "XS5"]
+GATES = ["XI2", "XI1", "XI0", "XDG", "XSG", "XS0", "XS1", "XS2", "XS3", "XS4", "XS5"]
 DECODERS = ["XD%d" % index for index in range(6)]
 
 
@@ -352,7 +357,7 @@ def placement(devices):
                        + [name for name in logic if devices[name]["kind"] != "n"]))
     logic_n = single(*([name + "/XMN" for name in SWITCHES]
                        + [name for name in logic if devices[name]["kind"] == "n"]))
-    return [analog_p, analog_n, logic_p, logic_n]
+    return [analog_p, analog_n, DEGENERATION, logic_p, logic_n]
 
 
 # ----------------------------------------------------------------------
