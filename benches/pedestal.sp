@@ -12,9 +12,9 @@
 xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
 + annec_bench gain=5
 
-* The chain gates reach the replica gate about 90 us after the release,
-* so the output is read from 140 us to 170 us after it, as the
-* calibration bench reads the trimmed offset.
+* The pedestal is complete about 140 us after the release at fast_hot,
+* where the gate ramp is longest, so the output is read from 140 us to
+* 170 us after it, as the calibration bench reads the trimmed offset.
 .control
 set num_threads=1
 op
