@@ -130,21 +130,18 @@ XDWP   VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=15.4 
 * Pseudo-resistor gate driver
 * ----------------------------------------------------------------------
 
-* replica current, 1 uA down to about 12 pA through unit mirrors
+* replica current, 1 uA down to about 15 pA through unit mirrors
 XMGB   gb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=4     l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMGN1  gb_1      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2  gb_2      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* 16 um2 units in the sub-nanoampere pfet stage, where a 4 um2 lvt unit
-* has 5.4 mV of threshold sigma and moves both chains alike
-XMGP2  gb_2      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=2     l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGP3  gb_3      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=2     l=8  ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMGP2  gb_2      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP3  gb_3      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * 1024 chain units on VCM with shared diffusions, so each chain device
-* carries about 9 fA at 27 C, for a lower band edge of 0.15 Hz at 0 C
-* and 27 C. At 70 C the junction sidewalls take it to 0.78 Hz.
+* carries about 15 fA, for a lower band edge near 0.2 Hz at 0 C and
+* 27 C. At 70 C the junction sidewalls take it to 0.85 Hz.
 XMREP  rep_d     vgate    VCM       VCM      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=1024 mult=1024 ad=0.061 as=0.061 pd=0.71 ps=0.71
 XDREP  VSS       VCM      sky130_fd_pr__model__parasitic__diode_pd2nw area=600  perim=100
 * 1 pF holds the replica loop's crossover well below the pole of the
