@@ -161,15 +161,16 @@ XMRSU  rst       IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1    
 XMRSD  rst       VMOSR    VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMSD   gpr       rst      VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=0.5 ad=0.29 as=0.29  pd=2.58   ps=2.58
 
-* The chain gates rise from VSS to the replica gate at 5 nA into 0.3 pF,
-* about 70 us, because the channel charge that the chains still hold as
+* The chain gates rise from VSS to the replica gate at 5 nA into 0.58 pF,
+* about 140 us, because the channel charge that the chains still hold as
 * they turn off is left on Cf, and its unequal part grows with the slope.
 * At tt a step here moved the trimmed output by up to 126 mV and a
-* 20 us ramp by up to 17 mV.
+* 20 us ramp by up to 17 mV; 0.29 pF left 5.2 mV sigma over ten samples
+* and 0.58 pF leaves 3.9 mV.
 XMGN5  ramp_b    gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMRPD  ramp_b    ramp_b   vgate     VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMRPS  gpr       ramp_b   vgate     VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XCGPR  gpr       VSS                sky130_fd_pr__cap_mim_m3_1 w=12    l=12
+XCGPR  gpr       VSS                sky130_fd_pr__cap_mim_m3_1 w=17    l=17
 
 * ----------------------------------------------------------------------
 * Wire loads
