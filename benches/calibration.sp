@@ -19,26 +19,26 @@ op
 
 * The search is done near 372 us and HALF then falls, so the held offset
 * is read just before the release at 400 us. The chain gates reach the
-* replica gate about 90 us after the release, so the trimmed offset is
-* read from 540 us.
+* replica gate about 140 us after the release, so the trimmed offset is
+* read from 560 us.
 if $opfailed = 0
-  tran 50n 570u 0 500n
+  tran 50n 590u 0 500n
   .include benches/include/searchcheck.ngs
   if $opfailed = 0
     let vd = v(outp) - v(outn)
     meas tran raw_v avg vd from=33u to=38u
     meas tran trim_hold_v avg vd from=390u to=398u
-    meas tran trim_tran_v avg vd from=540u to=570u
+    meas tran trim_tran_v avg vd from=560u to=590u
     let trim_mv = 1e3*abs(trim_tran_v)
     let raw_mv = 1e3*abs(raw_v)
     let pedestal_mv = 1e3*(trim_tran_v - trim_hold_v)
     let trim_hold_mv = 1e3*trim_hold_v
-    meas tran bit5 find v(dt5) at=569u
-    meas tran bit4 find v(dt4) at=569u
-    meas tran bit3 find v(dt3) at=569u
-    meas tran bit2 find v(dt2) at=569u
-    meas tran bit1 find v(dt1) at=569u
-    meas tran bit0 find v(dt0) at=569u
+    meas tran bit5 find v(dt5) at=589u
+    meas tran bit4 find v(dt4) at=589u
+    meas tran bit3 find v(dt3) at=589u
+    meas tran bit2 find v(dt2) at=589u
+    meas tran bit1 find v(dt1) at=589u
+    meas tran bit0 find v(dt0) at=589u
     let trim_code = (32*bit5 + 16*bit4 + 8*bit3 + 4*bit2 + 2*bit1 + bit0)/v(vdd)[0]
     echo "trim_code = $&trim_code"
     echo "trim_hold_mv = $&trim_hold_mv"
