@@ -4,25 +4,52 @@
 .include benches/include/annec_static.spice
 .include benches/include/latch_hold.spice
 
-xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
-+ annec_bench gain=5
+* The double layer is opened here, so that both input pins hang on equal
+* source resistors from one common-mode source (refe). The electrode run
+* below restores it and ties the reference pin back to refe.
+xh vdd 0 sige bath eln vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn vcm
++ annec_bench gain=5 cdl=1e-18
 
-* The common-mode source moves both electrodes against the chip's VCM.
+* ----------------------------------------------------------------------
+* Equal source resistors on both pins
+* ----------------------------------------------------------------------
+Vdm       pin_p refe   dc 0 ac 0
+Rpin_p    pin_p xh.elp 14k   noisy=0
+Rpin_n    refe  eln    14k   noisy=0
+
 .control
 set num_threads=1
 op
 .include benches/include/opcheck.ngs
 .include benches/include/opagree.ngs
 if $opfailed = 0
+  * channel alone, under mismatch
+  alter vdm acmag=1
+  ac lin 1 1k 1k
+  let differential = abs(v(outp,outn)/v(pin_p,refe))
+  set differential_plot = $curplot
+  alter vdm acmag=0
+  alter vrefe acmag=1
+  ac lin 1 1k 1k
+  let common = abs(v(outp,outn)/v(refe,vcm))
+  let cmrr_db = db({$differential_plot}.differential) - db(common)
+  echo "cmrr_db = $&cmrr_db"
+  alter vrefe acmag=0
+
+  * bench electrode, bath moved against VCM
+  alter c.xh.cdl capacitance=98p
+  alter rpin_p resistance=1e15
+  alter rpin_n resistance=1m
   alter vsig acmag=1
   ac lin 1 1k 1k
   let differential = abs(v(outp,outn)/v(sige,bath))
+  set differential_plot = $curplot
   alter vsig acmag=0
   alter vrefe acmag=1
   ac lin 1 1k 1k
   let common = abs(v(outp,outn)/v(refe,vcm))
-  let cmrr_db = db(ac1.differential) - db(common)
-  echo "cmrr_db = $&cmrr_db"
+  let electrode_db = db({$differential_plot}.differential) - db(common)
+  echo "electrode_db = $&electrode_db"
 end
 .endc
 .end
