@@ -13,7 +13,9 @@ xh vdd 0 sige bath eln vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn v
 * ----------------------------------------------------------------------
 * Equal source resistors on both pins
 * ----------------------------------------------------------------------
-Vdm       pin_p refe   dc 0 ac 0
+* Vdm carries the half-cell offset, so that ELP sits at the same DC level
+* in both runs and the electrode run starts from a solved operating point.
+Vdm       pin_p refe   dc -0.2 ac 0
 Rpin_p    pin_p xh.elp 14k   noisy=0
 Rpin_n    refe  eln    14k   noisy=0
 

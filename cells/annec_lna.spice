@@ -36,28 +36,35 @@ XMCPS4 cps_3     vcn      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5  
 
 * pair well
 * The pair's well takes its reverse bias from VDD through XMWELL, a
-* sub-threshold device near zero drain-source voltage. Its gate copies a
-* replica of 32 pA to 51 pA, which holds it at 0.54 GOhm to 0.78 GOhm
-* over the corners and the well within 6.4 mV of VDD against 11 pA of
-* leakage at fast_hot. With 5 pF to the tail the well follows the tail
-* above about 50 Hz, so supply ripple stays off the OTA gates and the
-* pair's gate-to-well capacitance is bootstrapped for the common mode.
+* sub-threshold device near zero drain-source voltage whose gate copies a
+* replica of 32 pA to 51 pA. With 5 pF to the tail the well follows the
+* tail at signal frequencies, so supply ripple stays off the OTA gates
+* and the pair's gate-to-well capacitance is bootstrapped for the common
+* mode. The well sits within 4.8 mV of VDD against 11 pA of leakage at
+* fast_hot.
 XMWB   wb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMWN1  wb_1      wb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN2  wg        wb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
 XMWREP wg        wg       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XMWELL pwell     wg       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+* The diodes give the well a path from VDD that does not wait for the
+* replica current, which the solver needs when it steps the sources up
+* from zero. Near VDD they conduct far less than XMWELL.
+XMWDI  pwell     pwell    VDD       VDD      sky130_fd_pr__pfet_01v8     w=4     l=0.5 ad=1.16 as=1.16  pd=8.58   ps=8.58
+XMWDJ  pwell     pwell    VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
 XCWELL pwell     tail               sky130_fd_pr__cap_mim_m3_1 w=50    l=50
 
 * well to substrate, 56 um x 24 um around both folded input devices
 XDWELL VSS       pwell    sky130_fd_pr__model__parasitic__diode_pd2nw area=1350 perim=160
 
-* While VMOSR is low the well is switched to VDD, which brings it up with
-* the supply ramp. XMWELL alone would take milliseconds.
-XMWSU  wsu_a     IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=8  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMWSD  wsu_a     VMOSR    VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMWIP  wsu_b     wsu_a    VDD       VDD      sky130_fd_pr__pfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMWIN  wsu_b     wsu_a    VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+* The well is switched to VDD while the chain gates are held in reset
+* (rst high), which brings it up with the supply ramp. At the release the
+* tail falls and pulls the well about 0.1 V down through XCWELL, which
+* XMWELL restores over about 10 ms at fast_hot. The sources stay reverse
+* biased by 0.5 V meanwhile.
+XMWIP  wsu_b     rst      VDD       VDD      sky130_fd_pr__pfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMWIN  wsu_b     rst      VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMWSW  pwell     wsu_b    VDD       VDD      sky130_fd_pr__pfet_01v8     w=1     l=2  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------
