@@ -330,3 +330,235 @@ the block alone, channel-level ones on the sign-off benches.
      - The parameter reader left its line loop with break.
      - The loop now runs while $fgets returns a line, with no break or
        continue.
+
+6. Repairs after sign-off
+================================================================
+
+The repairs of the review of the signed-off channel met the failures
+below. Rows that still miss their limit keep their attempts here, each
+with its figure, and stand in signoff/pending.
+
+6.1 Linear range at the low gain codes
+----------------------------------------------------------------
+
+THD at 1 kHz and 1 Vpp at codes 0 and 1 needs degenerated VGA ports and
+0.25 V a side from the LNA at code 0. The ports were solved. The LNA stack
+was not, and the thd_gain row stays pending. The attempts below were made
+on a scratch deck of the LNA alone through the bench electrode, loaded by
+0.16 pF a side and driven to 0.25 V a side at 1 kHz (about 3 CPU s a run).
+The signed-off LNA reads -22.8 dB at fast_hot there, at 0.76 Vpp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - THD, fast_hot / tt / slow_cold
+   * - 1
+     - LNA common mode at 0.6 V, nothing else changed. The CMFB loses
+       regulation (its bias at the rail), and the pair's source-gate
+       voltage at fast_hot rises only from 0.405 V to 0.447 V.
+     - -14.6 / -15.8 / -17.6 dB
+   * - 2
+     - Triode sense and its replica 32 times wider, and a cascode bias
+       stack of three. The CMFB regulates at 0.6 V, but the weakly
+       inverted sense pulls the common mode down during the swing.
+     - -22.9 / -22.1 / -21.1 dB
+   * - 3
+     - lvt triode sense, a cascode bias stack of two, the pair at
+       w = 100, l = 4 (the same 400 um2), XMCP at l = 8, common mode at
+       0.65 V. At 0.6 V the same stack read -27.7 / -26.0 / -23.2 dB,
+       and at 0.7 V -31.1 / -47.3 / -45.9 dB.
+     - -33.6 / -40.8 / -36.0 dB
+
+None of these closes fast_hot, and none was kept. A common mode near
+0.65 V would also need a VGA port 1 that takes it at slow_cold, where the
+NMOS port needs about 0.9 V (0.648 V of gate-source and a tail above its
+0.088 V saturation), so port 1 would become a pfet_01v8_lvt pair with a
+matching port 2, and the LNA would need a common-mode reference of its
+own in place of VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - One long degeneration device (nfet_01v8, l = 60, or l = 20 at
+       w = 0.42) stopped the simulator: no valid model name, or a BSIM4
+       fatal error on a negative Pclm in the ss bin.
+     - No bin is longer than 20 um, and the ss bin at l = 20, w = 0.42
+       has a negative Pclm even with the model check off.
+     - A chain of four devices of l = 7 between the split tails.
+   * - The degeneration chain at four devices of l = 16 gave -43.4 dB
+       at code 0 and slow_cold, l = 12 -47.8 dB, and l = 4 -47.0 dB
+       (VGA alone, schematic, 1 Vpp).
+     - A longer chain swings the pair sources lower, so at 0 C the tails
+       leave saturation (sources at 0.077 V and 0.085 V), and a shorter
+       one degenerates too little.
+     - l = 7: -63.5 / -65.7 / -68.0 dB at slow_cold / tt / fast_hot.
+   * - The planted Miller fault was no longer caught by pm_vga (62.6 deg
+       at worst with the quarter capacitors).
+     - With the ports degenerated at codes 0 and 1 the differential loop
+       crosses over lower, where the smaller Miller capacitors leave it
+       enough margin.
+     - The fault is judged by pm_vga_cmfb, which the same capacitors set
+       and which falls to 34.6 deg.
+
+6.2 Supply and common-mode rejection
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Some mismatch samples found no operating point once the CMFB
+       replica's input device shared the pair's filtered well (one left
+       the well at 1.07 V, below the 1.11 V tail, and the LNA at 2.38 V).
+     - The CMFB bias was tied to the weak well node.
+     - The replica's well stays on VDD.
+   * - A diode-connected well pull-up alone read 218 GOhm at tt,
+       6.2 TOhm at slow_cold and 1.5 GOhm at fast_hot, the well sat 27 mV
+       to 98 mV below VDD, and the rejection at 100 Hz was 50 dB at
+       fast_hot.
+     - A diode at near-zero current spreads over four decades with
+       threshold and temperature.
+     - A pull-up device near zero drain-source voltage whose gate copies
+       a replica of 32 pA to 51 pA (0.54 GOhm to 0.78 GOhm).
+   * - In the bench-electrode run of the cmrr bench 2 of 10 samples fell
+       to the transient fallback (17 dB and -63 dB).
+     - Restoring the double layer with alter moved ELP's DC level, so the
+       second operating point started far from the first.
+     - The channel-only drive keeps ELP at the same DC level (-0.2 V on
+       the common-mode source).
+   * - The supply rejection deck returned one frequency point.
+     - ac lin 2 100 1k.
+     - ac lin 10 100 1k.
+
+6.3 Lower band edge under mismatch
+----------------------------------------------------------------
+
+band_low_mismatch holds the lower band edge over ten samples at every
+corner. It is met at tt (0.77 Hz at worst) and missed at fast_hot, where
+sample 5 reads 1.39 Hz and sample 7 1.10 Hz, and at slow_cold, where
+samples 4 and 8 fail the second-solve check (1.66 mV and 1.40 mV against
+1 mV) and print no figure. In sample 5 the LNA outputs sit at 0.970 V
+against a VCM of 0.903 V, while the replica sits on VCM, so all eight
+chain devices conduct three to ten times their nominal gds. The spread
+comes from the common-mode offset of the LNA's CMFB, not from the chain
+devices' own mismatch. At 70 C the junction on the OTA gate node conducts
+0.30 pS against 0.074 pS for the whole chain, which sets a floor near
+0.55 Hz. The attempts below were run on the passband deck at gain 5 over
+the nominal run and ten samples a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Replica current 2.5 to 4 times lower (wider replica units).
+     - fast_hot worst 0.70 Hz, but the operating-point checks failed on
+       4 of 11 runs at tt and 7 of 11 at slow_cold, because chains of
+       100 TOhm to 1,000 TOhm leave the OTA gate voltage to the solver's
+       tolerance (0.67 mV across a chain carrying no current).
+   * - 2
+     - Chain and replica devices at l = 4, and then l = 8 for the
+       gate-end device alone.
+     - fast_hot nominal 1.22 Hz (chain 4.1 TOhm), the pedestal 2.3 to
+       3.8 times larger, and tt sample 5 at 1.65 Hz with the long
+       gate-end device.
+   * - 3
+     - Replica referred to the LNA outputs, 512 units a side with source
+       and well on each output through 1 MOhm.
+     - fast_hot 0.71 Hz to 0.81 Hz, tt up to 0.145 Hz, slow_cold up to
+       0.12 Hz, but 3 of 33 runs failed their operating points (source
+       stepping at two fast_hot samples, LNA inputs 10 mV off in a tt
+       sample), and without the 1 MOhm resistors the nominal tt and
+       slow_cold runs failed too. Reverted.
+
+The row needs the LNA's common-mode offset cut, or a replica on the
+outputs that converges in every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A narrow replica at a quarter of the current put the chain gates
+       at VDD in one sample.
+     - Its drain leakage (3.9 pA at fast_hot) starved it.
+     - Not adopted.
+   * - A leakage diode on the replica drain gave a false operating point
+       (replica at 179 nA, chain at 0.4 GOhm).
+     - The diode offered the solver a second state.
+     - Dropped.
+   * - With mirror units of 16 um2 in the nanoampere stage the model
+       bench's chain operating point converged only through the
+       transient fallback at tt, and model_gain printed no figure.
+     - The larger units slowed the gate driver's settling in the solver.
+     - Back to units of 4 um2.
+
+6.4 Release pedestal and trimmed offset
+----------------------------------------------------------------
+
+The pedestal was traced with benches/pedestal.sp (a release at trim code
+32, no search) on tt samples 3 and 2, which read -8.69 mV and +6.41 mV
+in the signed-off circuit. Without the chain devices' mismatch they read
++1.50 mV and +1.10 mV, without the gate-end device's mismatch alone
+-0.20 mV and +4.81 mV, and without the mismatch of the pair, loads,
+capacitors or replica unchanged. A quarter of the replica current gave
+-8.64 mV, and 100 pF more on each OTA gate made it larger, so the
+pedestal is the unequal channel charge of the chains, frozen in while
+the chain gates pass 0.6 V to 0.85 V at tt. The attempts below are on
+sample 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Pedestal, sample 3
+   * - 1
+     - Gate ramp 2, 4 and 10 times slower than the signed-off 70 us.
+     - -6.18, -4.77 and -3.58 mV, against -8.69 mV
+   * - 2
+     - An ideal shaped ramp, fast to 0.6 V, 60 us across 0.6 V to
+       0.85 V, then fast. Passing that window fast instead gave -18.8 mV.
+     - -4.31 mV (2.86 mV on sample 2)
+   * - 3
+     - A circuit for the shaped ramp, a chain-type diode from VCM
+       switched by the reset, which pushed the gates through the window.
+     - -135 mV (-69 mV on sample 2). Not kept.
+   * - 4
+     - Chain devices at l = 0.5, l = 2 and l = 4.
+     - 0.86 times at l = 0.5, larger at l = 2 and l = 4
+
+The ramp at twice its length (0.58 pF on the gate node, about 140 us)
+was kept. The pedestal then spreads 3.92 mV sigma at tt, 2.67 mV at
+slow_cold and 5.97 mV at fast_hot over ten samples of the pedestal deck,
+against 5.2 mV before and the aim of about 1.5 mV. The smaller DAC step
+(loads of 22.5 kOhm for a half range near five sigma) carries the rest
+of the margin of offset_trim.
+
+6.5 Sign-off time
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Two signoff sim runs of one bench at once stopped the second with
+       "another run is using".
+     - Both write the bench's build folder.
+     - A separate --out for the second.
+   * - Mismatch samples of one seed differed between netlist versions.
+     - The draws follow the instance order, so a device added to the LNA
+       moves the draws of every block behind it.
+     - Samples are compared only within one netlist.
