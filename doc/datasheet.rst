@@ -239,27 +239,53 @@ flow_violations    tt         0         0         0                <= 0        r
 4.2 Linear output range
 ----------------------------------------------------------------
 
-The linear output range below is the largest differential output, up to
-1 Vpp and rounded down to 50 mV, at which the extracted VGA's own DC
-transfer at that code keeps THD at or below -40 dB. It comes from the
-model's THD record (`make model-thd` on the tt parameters of commit
-b4daeb3), whose VGA transfers are block runs of the extracted VGA.
+VGA ports 1 and 2 are degenerated at gain codes 0 and 1, where each port
+sees most of the output swing, and run undegenerated from code 2 up, so
+the calibration at code 5 sees the ports as signed off. The table below
+gives the largest differential output at 1 kHz at which the transistor
+channel keeps THD at or below -40 dB, with the bench electrode and the
+extracted VGA. It was read from transients of the thd_gain deck at
+stepped output levels (2 ms each, outside CI) on commit 56a4b8e, before
+the pair well of section 7.1 was added. A figure with ">=" is the
+highest level that was run.
 
-======  ==========  ==================
-Code    VGA gain    Linear range, Vpp
-======  ==========  ==================
-0       0 dB        0.15
-1       6 dB        0.20
-2       12 dB       1.00
-3       18 dB       1.00
-4       24 dB       1.00
-5       30 dB       1.00
-======  ==========  ==================
+======  ==========  ==========  ==========  ==========
+Code    VGA gain    tt, Vpp     slow_cold   fast_hot
+======  ==========  ==========  ==========  ==========
+0       0 dB        0.94        >= 1.0      0.39
+1       6 dB        >= 1.2      >= 1.2      0.77
+2       12 dB       1.2         1.07        1.27
+3 to 5  18 dB up    >= 1.6      >= 1.6      >= 1.6
+======  ==========  ==========  ==========  ==========
 
-At codes 0 and 1 each port of the VGA sees most of the output swing,
-and an even-order term of the extracted VGA's transfer sets the range
-(at code 0 the output reads +0.649 V at +0.6 V of input and -0.478 V at
--0.6 V). Its cause was not studied.
+The LNA sets the range at codes 0 and 1. At code 0 it must swing 0.25 V
+a side, and at fast_hot its cascode leaves saturation near 0.1 V a side,
+because the pair and its cascode share the pair's source-gate voltage.
+The VGA alone, driven through 1 kOhm a side, keeps THD at 1 Vpp at
+-65.1, -62.9 and -67.4 dB at code 0 and -67.3, -67.0 and -69.0 dB at
+code 1 (tt, slow_cold, fast_hot). Code 2 keeps the least margin of the
+undegenerated codes. Its even harmonics grow when ports 1 and 2 sit at
+different operating points: a port 3 imbalance that leaves 14 mV at the
+output takes the VGA alone from -53.2 dB to -34.2 dB at code 2, and no
+row holds THD under mismatch.
+
+A trim found at code 5 leaves the offset below at codes 0 and 1, which
+the output sees at a gain of one or two. It was taken from operating
+points of the channel with VMOSR and HALF low, the trim found by a
+successive approximation on the output sign at code 5 (the better of the
+last code and the one above it), on the dac_range samples of commit
+56a4b8e.
+
+==========  =======  ======================  ======================
+Corner      Samples  Code 0, sigma / worst   Code 1, sigma / worst
+==========  =======  ======================  ======================
+tt          10       4.60 / 9.59 mV          4.81 / 10.22 mV
+slow_cold   5        3.39 / 4.40 mV          3.66 / 4.73 mV
+fast_hot    5        2.35 / 3.60 mV          2.60 / 4.02 mV
+==========  =======  ======================  ======================
+
+Untrimmed, the same tt samples read 24.3 mV sigma (55.7 mV worst) at
+code 0 and 29.1 mV sigma (66.7 mV worst) at code 1.
 
 4.3 Electrode loading
 ----------------------------------------------------------------
