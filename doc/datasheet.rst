@@ -135,6 +135,38 @@ after power-up, and the search run at the end of that time. Released at
 one reset release later. A search takes 360 us at 250 kHz, and the release
 adds the time in the first row.
 
+The startup row of the sign-off judges the output common modes only,
+from the VMOSR release after a supply ramp until both are within 20 mV
+of VCM. The differential output is still drifting then, and the table
+above gives the time until the channel records.
+
+3.6 Blanking
+----------------------------------------------------------------
+
+Stimulation on a neighbouring electrode puts tens of millivolts on the
+recording electrode for a few hundred microseconds. VMOSR is then held
+at VSS from about 50 us before the artefact to 50 us after it, so that
+the chains clamp the LNA inputs to its outputs and no charge is left on
+them. The table below gives the recovery from a biphasic artefact of
+50 mV and 200 us a phase on the recording electrode at maximum gain,
+measured as the time from the end of the artefact until a 100 uV spike
+(one 1 kHz period) comes through within 1 dB of 70 dB. Spikes follow the
+artefact every 1.2 ms from 0.2 ms on, so the blanked figure is the time
+of the first one.
+
+==========================  ==================================================
+Artefact handling           Recovery at tt
+==========================  ==================================================
+VMOSR at VSS across it      RECOVERY_TT (the first spike; the blanking row)
+VMOSR left at 1.1 V         more than 6.5 ms: no spike within 1 dB by then
+==========================  ==================================================
+
+Without blanking the output sits at the rail for the whole 6.5 ms run,
+and the LNA still holds 0.49 V of differential output at its end, which
+decays through the chains over about a second. That figure comes from
+`signoff sim signoff/annec.toml blanking --corner tt --at blank=0` on
+commit e811c65, outside CI.
+
 4. Characteristics
 ================================================================
 
@@ -377,6 +409,46 @@ channel at 70 dB, from the spikes bench at tt (`make demo` on commit
 
 .. image:: plots/spikes.png
    :width: 70%
+
+4.8 Supply and common-mode rejection
+----------------------------------------------------------------
+
+The input pair's well takes its reverse bias from VDD through a
+sub-threshold device of about 0.5 GOhm to 0.8 GOhm and follows the tail
+through 5 pF at signal frequencies, so supply ripple stays off the OTA
+gates. The table below gives the rejection of supply ripple, the
+differential output for a ripple on VDD referred to the electrode
+through the channel's own gain, while the channel records at maximum
+gain with the bench electrode. It is a small-signal figure, so 10 mV of
+ripple at 1 kHz reads as 10 mV divided by the rejection at the
+electrode. The rows come from the psrr bench in the sign-off run of
+section 4.1.
+
+==========================  =========  =========  =========
+Supply rejection            tt         slow_cold  fast_hot
+==========================  =========  =========  =========
+At 1 kHz (psrr row)         PSRR_TT    PSRR_SC    PSRR_FH
+At 100 Hz                   P100_TT    P100_SC    P100_FH
+==========================  =========  =========  =========
+
+With the well straight on VDD, as signed off first, the rejection at
+1 kHz was 44.6 dB at tt. Below about 50 Hz the well follows VDD again,
+which sets the lower figure at 100 Hz.
+
+Two common-mode figures are given, at 1 kHz and maximum gain over ten
+mismatch samples at tt. The cmrr row drives one common-mode source onto
+both input pins through equal 14 kOhm resistors and so measures the
+channel itself. The electrode figure moves the bath against VCM with the
+bench electrode in place, which reaches ELN directly and ELP through the
+98 pF double layer against the channel's common-mode input capacitance,
+so the electrode divider sets it.
+
+==========================  ==========================================
+Common-mode rejection       tt, ten samples
+==========================  ==========================================
+Channel (cmrr row)          CMRR_RANGE
+Bench electrode             ELEC_RANGE
+==========================  ==========================================
 
 5. Model
 ================================================================

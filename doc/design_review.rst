@@ -4,11 +4,12 @@ Annec design review
 
 The plan of the channel was reviewed before design by readers who had
 only the requirements and the plan, and who worked concrete cases by
-hand. A second reading of the plan added three cases, and a review of
-the first transistor cut added seven more. This page keeps every
+hand. A second reading of the plan added three cases, a review of the
+first transistor cut seven more, a review of the signed-off channel
+eight, and a reading of the plan revised for them five. This page keeps every
 finding, the fix that the plan or the design carries, and the row or run
 that covers it. Today's figures come from the sign-off run named in
-section 4. Channel figures simulate the extracted VGA with every other
+section 6. Channel figures simulate the extracted VGA with every other
 block as a schematic.
 
 1. First review
@@ -270,7 +271,157 @@ around the release. The table below lists its seven findings.
      - The op checks, and no transient-fallback note in the sign-off
        run. Today the second solve agrees within 0.75 mV.
 
-4. Figures
+4. Review of the signed-off channel
+================================================================
+
+The signed-off channel was reviewed from its sign-off run, its netlists
+and logs, and single benches run with changed stimuli (THD at the low
+gain codes, the pass band over six fast_hot samples, the start-up with
+the electrode node probed, and supply ripple). The table below lists its
+eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, today's figure
+   * - D1
+     - THD at 1 kHz and 1 Vpp at tt: -17.8 dB at code 0 and -24.2 dB at
+       code 1, because each undegenerated DDA port sees most of the
+       output swing, and the LNA alone at 7.2 % at fast_hot and code 0.
+     - serious
+     - Ports 1 and 2 degenerated at codes 0 and 1 by a switched chain of
+       four triode devices between split tails, identical in both ports
+       and switched out from code 2 up. The LNA stack was not closed for
+       0.25 V a side (three attempts, design failures section 6.1).
+     - thd_gain at codes 0 to 4 at every corner, and the planted fault
+       of the ports without degeneration. Today D1_FIGURE
+   * - D2
+     - Pass band over six fast_hot samples: one lower edge at 1.39 Hz.
+     - serious
+     - The gate ramp and chain were studied over ten samples a corner.
+       The spread comes from the LNA's common-mode offset against the
+       replica on VCM, not from the chain devices, and three attempts
+       did not close it (design failures section 6.3).
+     - band_low_mismatch at every corner, pending. Today D2_FIGURE
+   * - D3
+     - Calibration at tt, sample 2: 24.9 mV after the release, with a
+       pedestal of 8.6 mV, and a model record without the pedestal.
+     - serious
+     - DAC half range near five sigma of the untrimmed offset at tt
+       (loads of 22.5 kOhm), a gate ramp of about 140 us, and the model
+       record drawing the pedestal from the pedestal deck beside the
+       comparator offset from the comparator deck.
+     - offset_trim and the printed pedestal row at every corner.
+       Today D3_FIGURE
+   * - D4
+     - The cmrr bench moved the bath and so measured the electrode
+       divider (38.3 dB, flat over ten samples).
+     - serious
+     - One common-mode source on both input pins through equal 14 kOhm
+       resistors under mismatch for the cmrr row, and the bench electrode
+       figure printed beside it.
+     - cmrr and cmrr_electrode over ten samples. Today D4_FIGURE
+   * - D5
+     - 10 mV of 1 kHz ripple on VDD read as 59 uV at the input (44.6 dB),
+       through the pair's wells on VDD.
+     - serious
+     - The pair's well on a node filtered from VDD (a sub-threshold
+       pull-up of about 0.5 GOhm, 5 pF to the tail, a reset switch to
+       VDD and two start-up diodes).
+     - psrr at every corner, and the planted fault of the wells on VDD.
+       Today D5_FIGURE
+   * - D6
+     - The well-imbalance injection draws its current from LNAP, the
+       OTA's output, which the C3 fix made the wells' node, so it cannot
+       move the offset.
+     - minor
+     - C3 removed that mechanism, and the injection shows no effect by
+       construction. What remains, unequal junction leakage on the OTA
+       gate nodes, reaches those nodes through junctions that the chain
+       holds near zero bias, and no bench tests it.
+     - Nothing tests the remaining path. The injection is still run by
+       the calibration bench.
+   * - D7
+     - startup read 9.95 us at tt while the electrode node had been kicked
+       by 96 mV and the differential output drifted at 255 us.
+     - minor
+     - The datasheet (section 3.5) says that the startup row
+       judges the output common modes only, and gives the differential
+       time to record from its record.
+     - The time-to-record record (`make records`, commit 6e35480): 84
+       us to 90 us after a reset release, 5.80 s to 7.86 s after a supply
+       ramp with an immediate release.
+   * - D8
+     - The VGA's folded sources were commented near 0.35 V and 4.5 uA and
+       read 0.258 V and 4.27 uA, and the comparator's l = 0.5 latch
+       devices were called long.
+     - minor
+     - Comments give what the operating point shows: sources of 4.2 uA
+       to 4.4 uA at 0.22 V to 0.31 V, 53 mV above saturation at
+       slow_cold, and the latch devices' area.
+     - Reading, with the operating points of the VGA at the three
+       corners on its schematic.
+
+5. Review of the revised plan
+================================================================
+
+The plan revised for D1 to D8 was read once more. The table below lists
+its five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, today's figure
+   * - E1
+     - Wells off VDD would give back the headroom that the reverse body
+       bias bought, and no cascode closes the 0.25 V swing at fast_hot.
+     - fatal
+     - The well keeps its reverse bias from VDD through a high
+       resistance (within 4.8 mV of VDD at fast_hot). A lower LNA common
+       mode with more body bias was tried three times and does not close
+       fast_hot.
+     - thd_gain at code 0, pending, and the LNA margin check at the swing
+       peak in the THD decks. Today E1_FIGURE
+   * - E2
+     - Degenerated ports would multiply the offset that six bits must
+       cover.
+     - fatal
+     - Degeneration only at codes 0 and 1. Port 3 and the DAC stay scaled
+       to the undegenerated ports, and the trim runs at code 5.
+     - dac_range and offset_trim at every corner. Today E2_FIGURE
+   * - E3
+     - A DAC range of four sigma at tt breaks dac_range at fast_hot, and
+       the step alone cannot reach 20 mV.
+     - serious
+     - Half range near five sigma at tt, and the pedestal cut as the main
+       lever. The pedestal spread fell from 5.2 mV to 3.9 mV sigma at tt,
+       against an aim of 1.5 mV (design failures section 6.4).
+     - dac_range and the printed pedestal row. Today E3_FIGURE
+   * - E4
+     - The chains are not linear at the new swing and would clamp the LNA
+       in the action-potential band.
+     - serious
+     - The band input is not built yet. In the wide band the thd_gain
+       row holds codes 0 to 4 with the chains in place.
+     - thd_gain. The action-potential band has no row yet.
+   * - E5
+     - BAND = 1 puts 650 times the current through a driver loop
+       compensated for 15 pA.
+     - serious
+     - The band input is not built yet, and no row covers it.
+     - Nothing yet.
+
+6. Figures
 ================================================================
 
 Every figure of today comes from the sign-off runs of .ci/run on a clean
