@@ -22,7 +22,7 @@ op
 * replica gate about 140 us after the release, so the trimmed offset is
 * read from 560 us.
 if $opfailed = 0
-  tran 50n 590u 0 500n
+  tran 50n 590u 0 1u
   .include benches/include/searchcheck.ngs
   if $opfailed = 0
     let vd = v(outp) - v(outn)
