@@ -16,10 +16,6 @@ Vripple   vddr  vdd    dc 0 ac 0
 .control
 set num_threads=1
 op
-
-* pair well below VDD, which costs the pair its reverse body bias
-let well_drop_mv = 1e3*(v(vddr) - v(xh.xdut.xlna.pwell))
-echo "well_drop_mv = $&well_drop_mv"
 .include benches/include/opcheck.ngs
 .include benches/include/opagree.ngs
 if $opfailed = 0

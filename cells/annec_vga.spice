@@ -42,17 +42,20 @@ XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2
 * input ranges of the two lowest gains. Ports 1 and 2 are switched alike so
 * their distortion still cancels. A longer chain lifts the input range but
 * swings the sources lower, and at 0 C the tails then leave saturation, so
-* 7 um devices are the THD optimum at slow_cold.
+* 7 um devices are the THD optimum at slow_cold. The chains stay on at
+* every code, so that their inner nodes are never held by leakage alone,
+* which took the channel's femtoampere operating points to the transient
+* fallback, and at codes 2 to 7 the switches short them.
 XMK1     S1A   SHORT S1B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.2 kOhm on, 0.3 % of the pair's gm
 XMK2     S2A   SHORT S2B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMR1_1   S1A   DEG   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 5 at code 0
-XMR1_2   D1A   DEG   D1M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR1_3   D1M   DEG   D1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR1_4   D1B   DEG   S1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR2_1   S2A   DEG   D2A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR2_2   D2A   DEG   D2M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR2_3   D2M   DEG   D2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR2_4   D2B   DEG   S2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR1_1   S1A   VDD   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 5 at code 0
+XMR1_2   D1A   VDD   D1M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR1_3   D1M   VDD   D1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR1_4   D1B   VDD   S1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_1   S2A   VDD   D2A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_2   D2A   VDD   D2M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_3   D2M   VDD   D2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMR2_4   D2B   VDD   S2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMH1_1   S1A   SEL1  D1A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1 kOhm on, gm divided by 3 at code 1
 XMH1_2   D1B   SEL1  S1B   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMH2_1   S2A   SEL1  D2A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -408,6 +408,44 @@ own in place of VCM.
 6.2 Supply and common-mode rejection
 ----------------------------------------------------------------
 
+The psrr row holds the rejection of 1 kHz supply ripple, referred to the
+electrode, at 60 dB or more. With the pair's wells on VDD it reads
+44.6 dB at tt, and the row stays pending. The well was moved to a node
+filtered from VDD three times, on the psrr deck and the cmrr deck over
+ten samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - A diode-connected pull-up from VDD with 5 pF to the tail.
+     - 218 GOhm at tt, 6.2 TOhm at slow_cold and 1.5 GOhm at fast_hot,
+       the well 27 mV to 98 mV below VDD, 50 dB at 100 Hz at fast_hot.
+   * - 2
+     - A sub-threshold pull-up whose gate copies a replica of 32 pA to
+       51 pA, 5 pF to the tail, and a reset switch to VDD from logic of
+       its own.
+     - Some samples failed the second solve or source stepping.
+   * - 3
+     - The same pull-up with two start-up diodes from VDD and the reset
+       switch driven from the chains' reset (rst).
+     - psrr 71.2, 68.0 and 68.0 dB at tt, slow_cold and fast_hot
+       (49.9 dB to 53.8 dB at 100 Hz), and the bench-electrode
+       rejection 43.7 dB against 38.3 dB. In the channel sign-off run of
+       commit 454330e, however, 5 of 10 cmrr samples and 7 of 30 samples
+       of the band edge printed no figure, and the model bench's chain
+       deck at tt reached its operating point only by the transient
+       fallback. Under the sign-off tool's ngspice settings gmin stepping
+       failed, and the fallback left the well 51 mV below the tail, with
+       the LNA outputs beyond the rails. Taken out.
+
+The well node is held by picoamperes, which the solver cannot settle
+when it steps gmin, so a filtered well needs a start-up state that the
+operating point reaches by itself before it can stay.
+
 .. list-table::
    :header-rows: 1
 
@@ -418,15 +456,8 @@ own in place of VCM.
        replica's input device shared the pair's filtered well (one left
        the well at 1.07 V, below the 1.11 V tail, and the LNA at 2.38 V).
      - The CMFB bias was tied to the weak well node.
-     - The replica's well stays on VDD.
-   * - A diode-connected well pull-up alone read 218 GOhm at tt,
-       6.2 TOhm at slow_cold and 1.5 GOhm at fast_hot, the well sat 27 mV
-       to 98 mV below VDD, and the rejection at 100 Hz was 50 dB at
-       fast_hot.
-     - A diode at near-zero current spreads over four decades with
-       threshold and temperature.
-     - A pull-up device near zero drain-source voltage whose gate copies
-       a replica of 32 pA to 51 pA (0.54 GOhm to 0.78 GOhm).
+     - The replica's well stayed on VDD (before the filtered well was
+       taken out).
    * - In the bench-electrode run of the cmrr bench 2 of 10 samples fell
        to the transient fallback (17 dB and -63 dB).
      - Restoring the double layer with alter moved ELP's DC level, so the

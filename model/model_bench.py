@@ -126,11 +126,54 @@ end
 """
 
 
+LNA_ALONE = """\
+.include {root}/benches/include/annec_bench.spice
+
+* The LNA and its bias with the bench electrode and sources of the
+* channel bench, under the channel's instance names. The VGA and DAC bias
+* lines end in a mirror master each.
+.subckt annec_lna_alone VDD VSS ELP ELN VCM IBIAS VMOSR
+xbias VDD VSS IBIAS ILNA IVGA IDAC annec_bias
+xlna  VDD VSS ELP ELN LNAP LNAN VCM VMOSR ILNA annec_lna
+XMVGA IVGA IVGA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDAC IDAC IDAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_lnap LNAP VSS 8f
+Cw_lnan LNAN VSS 8f
+Cw_ilna ILNA VSS 15f
+.ends annec_lna_alone
+
+.subckt annec_lna_bench VDD VSS SIGE BATH REFE VMOSR VCM
+xdut VDD VSS ELP REFE VCM IBIAS VMOSR annec_lna_alone
+Rspread   SIGE  ESURF  14k    noisy=0
+Cdl       ESURF EHALF  98p
+Rct       ESURF EHALF  10G    noisy=0
+Vhalf     EHALF ELP    0.2
+Cpelp     ELP   VSS    0.5p
+Rref      REFE  BATH   1k     noisy=0
+Cpeln     REFE  VSS    0.5p
+Vvcm      VCMS  VSS    {{vcm}}
+Rvcm      VCMS  VCM    1k
+Ibias     VDD   IBIAS  {{ibias}}
+Ribias    IBIAS VSS    100Meg
+Cibias    IBIAS VSS    1p
+.ends annec_lna_bench
+
+xh vdd 0 sige bath refe vmosr vcm annec_lna_bench
+Vdd       vdd   0      {{vdd}}
+Vmosr     vmosr 0      {{vmosr_nom}}
+Vsig      sige  bath   dc 0
+Vrefe     vcm   refe   dc 0
+"""
+
+
 def chain_deck():
     """Chain I-V in place: a current into one OTA gate returns through
     the chain to the LNA output, which the loop moves to carry it. Each
     level is its own operating point, because a DC sweep at femtoamperes
-    falls back to gmin stepping at every point."""
+    falls back to gmin stepping at every point. The LNA is solved with
+    its bias alone: with the whole channel, one level at tt reached its
+    operating point only by the transient fallback, and the VGA, DAC and
+    comparator carry no DC current from the LNA."""
     steps = "".join(f"""\
   alter iinj dc={level}f
   op
@@ -138,13 +181,13 @@ def chain_deck():
   echo "chain_v_{index} = $&chain_v"
 """ for index, level in enumerate(CHAIN_LEVELS_FA))
     return f"""\
-{BENCH_LINE}
+{LNA_ALONE.format(root=ROOT)}
 Iinj 0 xh.xdut.xlna.inp_gate dc 0
 
 .control
 set num_threads=1
 op
-.include benches/include/opcheck.ngs
+.include benches/include/lnacheck.ngs
 if $opfailed = 0
   let chain_v = v(xh.xdut.lnan) - v(xh.xdut.xlna.inp_gate)
   echo "chain_v_base = $&chain_v"
@@ -363,7 +406,7 @@ def block_runs(rundir, header, netlist, vdd):
 
     # Chain nonlinearity
     figures = run_deck("chain", "Pseudo-resistor chain in place", chain_deck(),
-                       rundir, header, netlist)
+                       rundir, header, netlist, channel=False)
     volts = measure.require(figures, [f"chain_v_{index}" for index in range(len(CHAIN_LEVELS_FA))],
                             "chain")
     (base,) = measure.require(figures, ["chain_v_base"], "chain")
