@@ -277,9 +277,8 @@ the calibration at code 5 sees the ports as signed off. The table below
 gives the largest differential output at 1 kHz at which the transistor
 channel keeps THD at or below -40 dB, with the bench electrode and the
 extracted VGA. It was read from transients of the thd_gain deck at
-stepped output levels (2 ms each, outside CI) on commit 56a4b8e, before
-the pair well of section 7.1 was added. A figure with ">=" is the
-highest level that was run.
+stepped output levels (2 ms each, outside CI) on commit 56a4b8e. A
+figure with ">=" is the highest level that was run.
 
 ======  ==========  ==========  ==========  ==========
 Code    VGA gain    tt, Vpp     slow_cold   fast_hot
@@ -413,16 +412,15 @@ channel at 70 dB, from the spikes bench at tt (`make demo` on commit
 4.8 Supply and common-mode rejection
 ----------------------------------------------------------------
 
-The input pair's well takes its reverse bias from VDD through a
-sub-threshold device of about 0.5 GOhm to 0.8 GOhm and follows the tail
-through 5 pF at signal frequencies, so supply ripple stays off the OTA
-gates. The table below gives the rejection of supply ripple, the
+The input pair's wells sit on VDD, because the reverse body bias holds
+the pair's headroom at fast_hot, and they carry supply ripple onto both
+OTA gates. The unequal source impedances of the two inputs then make it
+differential. The table below gives the rejection of supply ripple, the
 differential output for a ripple on VDD referred to the electrode
 through the channel's own gain, while the channel records at maximum
 gain with the bench electrode. It is a small-signal figure, so 10 mV of
-ripple at 1 kHz reads as 10 mV divided by the rejection at the
-electrode. The rows come from the psrr bench in the sign-off run of
-section 4.1.
+ripple reads as 10 mV divided by the rejection at the electrode. The
+rows come from the psrr bench in the sign-off run of section 4.1.
 
 ==========================  =========  =========  =========
 Supply rejection            tt         slow_cold  fast_hot
@@ -431,9 +429,13 @@ At 1 kHz (psrr row)         PSRR_TT    PSRR_SC    PSRR_FH
 At 100 Hz                   P100_TT    P100_SC    P100_FH
 ==========================  =========  =========  =========
 
-With the well straight on VDD, as signed off first, the rejection at
-1 kHz was 44.6 dB at tt. Below about 50 Hz the well follows VDD again,
-which sets the lower figure at 100 Hz.
+The psrr row asks for 60 dB and is not met. A well filtered from VDD
+through a sub-threshold pull-up of about 0.6 GOhm and 5 pF to the tail
+read 68.0 dB to 71.2 dB, but left the channel's operating point to the
+solver's fallback in some mismatch samples, and was taken out (Annec
+design failures, section 6.2). 1 mV of ripple at 1 kHz on VDD therefore
+reads as about 6 uV at the electrode, above the channel's noise, and the
+supply must be held quieter than that.
 
 Two common-mode figures are given, at 1 kHz and maximum gain over ten
 mismatch samples at tt. The cmrr row drives one common-mode source onto
@@ -627,9 +629,11 @@ current. The gate driver makes a 15 pA replica current from IB through
 unit mirrors and passes it through 1024 units of the chain device, whose
 source and well are on VCM. A transconductor and a 2 MOhm res_high_po
 set the replica's gate, and that node stays biased in every state. The
-chain gates follow it through a current-limited switch, which gives the
-70 us ramp, and an nfet of their own pulls them to VSS while VMOSR is
-low. Threshold and temperature move the replica and the chains together.
+chain gates follow it through a current-limited switch into 0.58 pF,
+which gives a ramp of about 140 us, and an nfet of their own pulls them
+to VSS while VMOSR is low. The ramp sets the release pedestal, the
+unequal channel charge that the chains leave on Cf as they turn off
+(section 3.2). Threshold and temperature move the replica and the chains together.
 
 7.2 VGA
 ----------------------------------------------------------------
@@ -638,7 +642,8 @@ The first stage is a folded cascode summing three NMOS pairs: port 1
 from the LNA and port 2 from the ladder taps (w = 8, l = 2, 1 uA a
 device), and port 3 from the DAC (w = 1.2, l = 8, gm/Id near 9, 0.3 of
 the port 1 transconductance). The folded branches are fed by nine
-pfet_01v8_lvt fingers of W/L = 2/4 a side, 4.5 uA in all, and every other
+pfet_01v8_lvt fingers of W/L = 2/4 a side, 4.2 uA to 4.4 uA in all
+over the corners, and every other
 source on IB, the master included, uses the same finger, so that the
 ratios hold over the corners. The area of these sources sets most of the
 VGA offset. The second stage is a 5 uA common-source stage a side with 2.2 pF Miller capacitors and 14 kOhm nulling resistors.
@@ -649,8 +654,20 @@ ladder centre with VCM and drives the first-stage sinks, so that one
 common-mode loop runs through both stages. A 0.5 pF MIM from each
 output to the ladder centre holds the common-mode margin at high gain.
 
+Ports 1 and 2 have one 1 uA tail a side. At gain codes 2 to 7 a switch
+of about 0.2 kOhm joins the two sources of each pair, which leaves the
+pairs' transconductance within 0.3 % of a joined tail, so the offset and
+the DAC range at the calibration's code 5 are those of undegenerated
+ports. At codes 0 and 1 the switch opens and a chain of four triode
+nfet_01v8 devices (w = 0.42, l = 7, 90 kOhm to 99 kOhm each over the
+corners) joins the sources, which divides the transconductance by about
+five at code 0. At code 1 two switches short the outer devices, which
+divides it by about three. Both ports are switched alike, so that their
+distortion still cancels. The chains stay on at every code, so that their
+inner nodes are never held by leakage alone.
+
 The VGA core is drawn by layout/annec_vga.py (`make layout`) and
-occupies 299.6 um by 194.2 um (58,170 um2). The three input pairs are
+occupies 304.4 um by 212.7 um (64,740 um2) with 184 devices. The three input pairs are
 split into half-width fingers that share one centroid, the CMFB pair is
 laid out ABBA, and the ladder alternates P and N units with two dummies
 at each end. Wires run on computed met1 tracks in channels between the
@@ -668,7 +685,7 @@ The linear output range at each gain is given in section 4.2.
 
 Sixty-three unit sources of pfet_01v8_lvt (w = 1, l = 20) under
 self-cascodes of w = 1, l = 1 are grouped as binary bits and steered by
-TRIM to one of two 30 kOhm res_high_po loads returning to VCM. A 64th
+TRIM to one of two 22.5 kOhm res_high_po loads returning to VCM. A 64th
 unit is steered to the N load while HALF is high. The unit current is
 47.6 nA, one twenty-first of the 1 uA bias. The half range referred to
 port 1, the output half range over the VGA gain of 30 dB, is about

@@ -330,11 +330,14 @@ eight findings.
      - 10 mV of 1 kHz ripple on VDD read as 59 uV at the input (44.6 dB),
        through the pair's wells on VDD.
      - serious
-     - The pair's well on a node filtered from VDD (a sub-threshold
-       pull-up of about 0.5 GOhm, 5 pF to the tail, a reset switch to
-       VDD and two start-up diodes).
-     - psrr at every corner, and the planted fault of the wells on VDD.
-       Today D5_FIGURE
+     - Not repaired. The pair's well on a node filtered from VDD (a
+       sub-threshold pull-up of about 0.6 GOhm, 5 pF to the tail) met
+       the row, 68.0 dB to 71.2 dB, but left the channel's operating
+       point to the solver's fallback in 5 of 10 cmrr samples and in the
+       model bench, and was taken out after three attempts (design
+       failures section 6.2). The wells stay on VDD, and the planted
+       fault of the wells on VDD waits for a filtered well.
+     - psrr at every corner, pending. Today D5_FIGURE
    * - D6
      - The well-imbalance injection draws its current from LNAP, the
        OTA's output, which the C3 fix made the wells' node, so it cannot
@@ -386,10 +389,9 @@ its five findings.
      - Wells off VDD would give back the headroom that the reverse body
        bias bought, and no cascode closes the 0.25 V swing at fast_hot.
      - fatal
-     - The well keeps its reverse bias from VDD through a high
-       resistance (within 4.8 mV of VDD at fast_hot). A lower LNA common
-       mode with more body bias was tried three times and does not close
-       fast_hot.
+     - The wells stay on VDD (D5). A lower LNA common mode with more
+       body bias was tried three times and does not close fast_hot
+       (design failures section 6.1).
      - thd_gain at code 0, pending, and the LNA margin check at the swing
        peak in the THD decks. Today E1_FIGURE
    * - E2
