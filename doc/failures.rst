@@ -472,10 +472,11 @@ operating point reaches by itself before it can stay.
 ----------------------------------------------------------------
 
 band_low_mismatch holds the lower band edge over ten samples at every
-corner. It is met at tt (0.77 Hz at worst) and missed at fast_hot, where
-sample 5 reads 1.39 Hz and sample 7 1.10 Hz, and at slow_cold, where
-samples 4 and 8 fail the second-solve check (1.66 mV and 1.40 mV against
-1 mV) and print no figure. In sample 5 the LNA outputs sit at 0.970 V
+corner. In the sign-off run of commit 9740c09 it is missed at fast_hot,
+where sample 5 reads 1.39 Hz and sample 7 1.10 Hz, and 11 of its 30
+samples print no figure because their operating point fails the input
+check or the second solve (1.3 mV to 2.0 mV against 1 mV). The samples
+that print stay within 0.77 Hz at tt and 0.39 Hz at slow_cold. In sample 5 the LNA outputs sit at 0.970 V
 against a VCM of 0.903 V, while the replica sits on VCM, so all eight
 chain devices conduct three to ten times their nominal gds. The spread
 comes from the common-mode offset of the LNA's CMFB, not from the chain
@@ -572,9 +573,11 @@ sample 3.
 The ramp at twice its length (0.58 pF on the gate node, about 140 us)
 was kept. The pedestal then spreads 3.92 mV sigma at tt, 2.67 mV at
 slow_cold and 5.97 mV at fast_hot over ten samples of the pedestal deck,
-against 5.2 mV before and the aim of about 1.5 mV. The smaller DAC step
-(loads of 22.5 kOhm for a half range near five sigma) carries the rest
-of the margin of offset_trim.
+against 5.2 mV before and the aim of about 1.5 mV, and 4.06, 2.79 and
+6.10 mV over the calibration samples of the sign-off run of commit
+9740c09. The smaller DAC step (loads of 22.5 kOhm for a half range near
+five sigma) carries the rest of the margin: offset_trim is 12.8 mV at
+worst there, within the aim of 20 mV.
 
 6.5 Sign-off time
 ----------------------------------------------------------------
