@@ -157,7 +157,7 @@ of the first one.
 ==========================  ==================================================
 Artefact handling           Recovery at tt
 ==========================  ==================================================
-VMOSR at VSS across it      RECOVERY_TT (the first spike; the blanking row)
+VMOSR at VSS across it      0.199 ms, the first spike (blanking row)
 VMOSR left at 1.1 V         more than 6.5 ms: no spike within 1 dB by then
 ==========================  ==================================================
 
@@ -425,8 +425,8 @@ rows come from the psrr bench in the sign-off run of section 4.1.
 ==========================  =========  =========  =========
 Supply rejection            tt         slow_cold  fast_hot
 ==========================  =========  =========  =========
-At 1 kHz (psrr row)         PSRR_TT    PSRR_SC    PSRR_FH
-At 100 Hz                   P100_TT    P100_SC    P100_FH
+At 1 kHz (psrr row)         44.6 dB    43.9 dB    45.3 dB
+At 100 Hz                   44.6 dB    43.9 dB    45.3 dB
 ==========================  =========  =========  =========
 
 The psrr row asks for 60 dB and is not met. A well filtered from VDD
@@ -448,9 +448,14 @@ so the electrode divider sets it.
 ==========================  ==========================================
 Common-mode rejection       tt, ten samples
 ==========================  ==========================================
-Channel (cmrr row)          CMRR_RANGE
-Bench electrode             ELEC_RANGE
+Channel (cmrr row)          89.0 dB to 137.7 dB on six samples
+Bench electrode             38.3 dB to 38.5 dB on the same six
 ==========================  ==========================================
+
+Four of the ten samples print no figure, because their operating point
+at the nominal VMOSR fails the input check or the second solve. The
+channel's own rejection is set by mismatch, the electrode figure by the
+divider alone, which is why it hardly moves between samples.
 
 5. Model
 ================================================================
@@ -689,7 +694,8 @@ TRIM to one of two 22.5 kOhm res_high_po loads returning to VCM. A 64th
 unit is steered to the N load while HALF is high. The unit current is
 47.6 nA, one twenty-first of the 1 uA bias. The half range referred to
 port 1, the output half range over the VGA gain of 30 dB, is about
-27 mV at tt and 25 mV at fast_hot.
+20 mV at tt and 19 mV at fast_hot, near five sigma of the untrimmed
+offset at tt.
 
 7.4 Comparator
 ----------------------------------------------------------------

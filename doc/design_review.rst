@@ -73,7 +73,8 @@ The table below lists the findings of the first review.
        9, range taken from codes 0 and 63. The VGA's folded sources were
        later enlarged, because they had set most of the offset.
      - dac_range at every corner. Today the sigma of raw_to_range is
-       0.154 at worst (fast_hot), against 0.25.
+       0.235 at worst (fast_hot), against 0.25, with the half range near
+       five sigma at tt (E3).
    * - R6
      - offset_trim at slow_cold: a sign-only search leaves up to one
        step, and binary carries add their own error.
@@ -82,7 +83,7 @@ The table below lists the findings of the first review.
      - offset_trim at every corner, and the logic bench, which checks
        every final code of 584 searches against the model's right code
        within the rounding that HALF gives. Today the residual before
-       the release is within 16.3 mV over all 30 samples, the logic
+       the release is within 10.9 mV over all 30 samples, the logic
        bench finds no failure (1,168 with the planted inverted decision), and the modelled residual after
        calibration is 20.3 mV at worst over 1,000 seeds a corner.
    * - R7
@@ -92,7 +93,7 @@ The table below lists the findings of the first review.
      - The search runs with VMOSR at VSS, and the pseudo-resistor gates
        then ramp to their recording bias over about 70 us.
      - offset_trim after the release in the calibration bench. Today
-       24.9 mV at worst (tt sample 2), against 30 mV.
+       12.8 mV at worst (slow_cold sample 2), against 30 mV.
    * - R8
      - Gain code 0 at 1 Vpp: each DDA port sees the whole output swing
        and compresses beyond about 0.2 Vpp.
@@ -100,7 +101,7 @@ The table below lists the findings of the first review.
      - The datasheet states the linear range at each gain.
      - thd at maximum gain, and the model's THD record from 1 Hz to
        5 kHz at every gain at its stated level. Today thd is
-       -66.0 dB at worst. On the extracted VGA the stated range is
+       -67.9 dB at worst, and D1 adds THD at every gain code. On the extracted VGA the stated range is
        0.15 Vpp at 0 dB, 0.20 Vpp at 6 dB and 1 Vpp from 12 dB upward,
        and the model holds -40.4 dB at worst at those levels.
    * - R9
@@ -120,9 +121,8 @@ The table below lists the findings of the first review.
      - serious
      - function, spikes and calibration start from the operating point
        with VMOSR at VSS and run the logic clock only during the search.
-     - .ci/run prints the wall time of each sign-off run. Today 32 s for
-       the drawn VGA and 1,308 s for the channel, four planted faults,
-       the model, the logic bench and the flow included.
+     - .ci/run prints the wall time and CPU time of each sign-off run
+       and their sum against 9,000 CPU seconds. Today CPU_FIGURE
 
 2. Second review
 ================================================================
@@ -149,7 +149,7 @@ The table below lists the three cases of the second reading.
        area, and each well now sits on its own side's LNA output (C3).
      - offset_trim, with the P-side well leaking a tenth more than its
        kit junction from the reset operating point on. Today
-       24.9 mV at worst.
+       12.8 mV at worst (see D6).
    * - S2
      - pm_lna in reset and calibration: with VMOSR at VSS the turned-on
        pseudo-resistor puts a pole near 20 kHz and leaves about 10
@@ -221,7 +221,8 @@ around the release. The table below lists its seven findings.
      - Each chain in one well on its own side's LNA output. The return
        drains are gone.
      - offset_trim at every corner with unequal well leakage, and the
-       input check at fast_hot. Today offset_trim is 24.9 mV at worst.
+       input check at fast_hot. Today offset_trim is 12.8 mV at worst.
+       The injection no longer reaches the offset (D6).
        The old drift between operating points read -0.16 mV to
        +0.18 mV on eight tt samples of earlier versions of this LNA, so
        the bench no longer adds it.
@@ -234,8 +235,8 @@ around the release. The table below lists its seven findings.
        proportion to the gate slope, and is cut by a current-limited
        gate ramp of about 70 us.
      - offset_trim after the release at every corner, with offset_raw
-       beside it. Today the release moves the output by 12.6 mV at
-       worst, and offset_raw spans 18.9 mV to 308.6 mV. The model's
+       and the pedestal beside it. Today the release moves the output by
+       10.3 mV at worst, and offset_raw spans 22.6 mV to 309.7 mV. The model's
        calibration record over 1,000 seeds a corner, with comparator
        and reset noise, reads 20.3 mV at worst, and a 100 uV spike
        during the search moves no code in 100 seeds a corner. The same
@@ -249,8 +250,8 @@ around the release. The table below lists its seven findings.
        drain-source margins.
      - function at fast_hot and the margin check in every bench with
        the LNA. Today function is -0.05 dB at fast_hot, with a
-       pair margin of 91 mV to 120 mV and a cascode margin of 100 mV to
-       368 mV over every bench with the LNA. The crossing at fast
+       pair margin of 98 mV to 110 mV and a cascode margin of 116 mV to
+       362 mV over the nominal runs of every bench with the LNA. The crossing at fast
        and hot with 1.71 V holds the LNA's pass band (0.69 Hz).
    * - C6
      - Devices written with m drew one unit's mismatch, four times too
@@ -258,7 +259,7 @@ around the release. The table below lists its seven findings.
      - serious
      - Every device with m carries mult of the same value.
      - dac_range and offset_raw at every corner. Today dac_range is
-       0.154 at worst.
+       0.235 at worst.
    * - C7
      - Operating points at the nominal VMOSR depended on the solver's
        path: one sample read -40.2 mV and +10.5 mV under two settings, and
@@ -269,7 +270,9 @@ around the release. The table below lists its seven findings.
        operating point at the nominal VMOSR, which fails the bench when
        an output moves by more than 1 mV.
      - The op checks, and no transient-fallback note in the sign-off
-       run. Today the second solve agrees within 0.75 mV.
+       run. Today the second solve agrees within 0.1 mV in every
+       nominal run, but the passband and cmrr samples under mismatch
+       fail it or fall back in 11 of 30 and 4 of 10 runs (D2, D4).
 
 4. Review of the signed-off channel
 ================================================================
@@ -299,7 +302,12 @@ eight findings.
        and switched out from code 2 up. The LNA stack was not closed for
        0.25 V a side (three attempts, design failures section 6.1).
      - thd_gain at codes 0 to 4 at every corner, and the planted fault
-       of the ports without degeneration. Today D1_FIGURE
+       of the ports without degeneration. Today thd_gain
+       meets -40 dB at codes 1 to 4 at tt and slow_cold (-43.7 dB at
+       worst, code 2 at slow_cold) and at codes 2 to 4 at fast_hot. Code 0
+       reads -38.1 dB at tt and -51.5 dB at slow_cold, and codes 0 and 1
+       print no figure at fast_hot, where the LNA cascode leaves
+       saturation at the swing peak (pending).
    * - D2
      - Pass band over six fast_hot samples: one lower edge at 1.39 Hz.
      - serious
@@ -307,7 +315,9 @@ eight findings.
        The spread comes from the LNA's common-mode offset against the
        replica on VCM, not from the chain devices, and three attempts
        did not close it (design failures section 6.3).
-     - band_low_mismatch at every corner, pending. Today D2_FIGURE
+     - band_low_mismatch at every corner, pending. Today sample 5 at fast_hot reads 1.39 Hz,
+       and 11 of 30 samples print no figure because their operating
+       point fails its checks.
    * - D3
      - Calibration at tt, sample 2: 24.9 mV after the release, with a
        pedestal of 8.6 mV, and a model record without the pedestal.
@@ -317,7 +327,10 @@ eight findings.
        record drawing the pedestal from the pedestal deck beside the
        comparator offset from the comparator deck.
      - offset_trim and the printed pedestal row at every corner.
-       Today D3_FIGURE
+       Today offset_trim is
+       12.8 mV at worst (slow_cold sample 2) over 30 samples, and the
+       pedestal spreads 4.06, 2.79 and 6.10 mV sigma at tt, slow_cold
+       and fast_hot, against the aim of 1.5 mV.
    * - D4
      - The cmrr bench moved the bath and so measured the electrode
        divider (38.3 dB, flat over ten samples).
@@ -325,7 +338,9 @@ eight findings.
      - One common-mode source on both input pins through equal 14 kOhm
        resistors under mismatch for the cmrr row, and the bench electrode
        figure printed beside it.
-     - cmrr and cmrr_electrode over ten samples. Today D4_FIGURE
+     - cmrr and cmrr_electrode over ten samples. Today cmrr reads 89.0 dB to
+       137.7 dB on six samples and four print no figure, the bench
+       electrode 38.3 dB to 38.5 dB.
    * - D5
      - 10 mV of 1 kHz ripple on VDD read as 59 uV at the input (44.6 dB),
        through the pair's wells on VDD.
@@ -337,7 +352,7 @@ eight findings.
        model bench, and was taken out after three attempts (design
        failures section 6.2). The wells stay on VDD, and the planted
        fault of the wells on VDD waits for a filtered well.
-     - psrr at every corner, pending. Today D5_FIGURE
+     - psrr at every corner, pending. Today 43.9 dB to 45.3 dB.
    * - D6
      - The well-imbalance injection draws its current from LNAP, the
        OTA's output, which the C3 fix made the wells' node, so it cannot
@@ -393,14 +408,17 @@ its five findings.
        body bias was tried three times and does not close fast_hot
        (design failures section 6.1).
      - thd_gain at code 0, pending, and the LNA margin check at the swing
-       peak in the THD decks. Today E1_FIGURE
+       peak in the THD decks. Today code 0 reads -38.1 dB at tt,
+       and the cascode margin at the swing peak is -74 mV at fast_hot.
    * - E2
      - Degenerated ports would multiply the offset that six bits must
        cover.
      - fatal
      - Degeneration only at codes 0 and 1. Port 3 and the DAC stay scaled
        to the undegenerated ports, and the trim runs at code 5.
-     - dac_range and offset_trim at every corner. Today E2_FIGURE
+     - dac_range and offset_trim at every corner. Today dac_range is 0.219, 0.209 and
+       0.235 (sigma, tt, slow_cold, fast_hot) and offset_trim 12.8 mV at
+       worst.
    * - E3
      - A DAC range of four sigma at tt breaks dac_range at fast_hot, and
        the step alone cannot reach 20 mV.
@@ -408,7 +426,8 @@ its five findings.
      - Half range near five sigma at tt, and the pedestal cut as the main
        lever. The pedestal spread fell from 5.2 mV to 3.9 mV sigma at tt,
        against an aim of 1.5 mV (design failures section 6.4).
-     - dac_range and the printed pedestal row. Today E3_FIGURE
+     - dac_range and the printed pedestal row. Today dac_range 0.235 at fast_hot, pedestal
+       4.06 mV sigma at tt.
    * - E4
      - The chains are not linear at the new swing and would clamp the LNA
        in the action-potential band.

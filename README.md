@@ -56,15 +56,24 @@ The table below was written by `make table` from the run `signoff run signoff/an
 | routing and DRC violations after the stock flow | <= 0 | 0 | - | - |  | routed logic | met |
 <!-- end of results -->
 
-Every row of the specification is met at tt, slow_cold and fast_hot,
-and both configurations end in SIGNOFF PASS in that run. CMRR, a stretch
-row, misses at 38.3 dB and was not studied. The model agrees with the
-transistor channel within 0.23 dB, the logic bench and the reset test
-find no failure, and the stock flow closes `annec_cal` with no violation.
-`signoff/pending` holds two findings on the sign-off command itself. The
-datasheet (Annec recording channel, section 4) gives the minimum, typical and maximum
-of each row at each corner, and the time to record, the electrode
-loading and the model's long records.
+Every row of the specification is met at tt, slow_cold and fast_hot.
+Beside them, `signoff/annec.toml` holds rows of the project's own, with
+the specification's limit where it has one: THD at 1 Vpp at gain codes 0
+to 4 (thd_gain), the supply rejection at 1 kHz (psrr), the lower band
+edge over ten mismatch samples at every corner (band_low_mismatch) and
+the recovery from a stimulus artefact with blanking (blanking), with the
+rejection of the bench electrode's common mode and the release pedestal
+printed beside cmrr and offset_trim. thd_gain misses at code 0 at tt and
+at codes 0 and 1 at fast_hot, where the LNA's cascode leaves saturation
+at the swing peak, psrr reads about 44 dB with the input pair's wells on
+VDD, and band_low_mismatch reads 1.39 Hz in one fast_hot sample, with 11
+of its 30 samples printing no figure. These three rows stand in
+`signoff/pending` with their attempts (Annec design failures, section 6),
+so the channel's run ends in SIGNOFF OPEN, and the drawn VGA's in
+SIGNOFF PASS. The datasheet (Annec recording channel, section 4) gives
+the minimum, typical and maximum of each row at each corner, and the time
+to record, the electrode loading, the rejection figures and the model's
+long records.
 
 ## 2. Sign-off
 
@@ -90,7 +99,7 @@ and OpenROAD, and `signoff`:
 | `make demo` | builds the calibration logic, runs the spike train at tt and writes `doc/plots/spikes.png` |
 | `make layout` | draws the VGA core into `build/gds/annec_vga.gds` |
 | `make flow` | takes `annec_cal` through the stock OpenROAD flow into `build/flow` and prints its slack and violations |
-| `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time |
+| `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time and CPU time, and their CPU time against the budget of 9,000 s |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make model-thd` | runs the model bench at tt and the model's THD over frequency at every gain, outside CI, into `doc/records/` and `doc/plots/model_thd.png` |
 | `make logic` | runs the logic bench of `annec_cal` around the model and its reset test in Icarus |
