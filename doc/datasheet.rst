@@ -86,6 +86,21 @@ search rounds instead of truncating. The search takes
 logic bench checks. HALF then falls and VMOSR is raised to its nominal
 value.
 
+The table below gives the DAC step at the output at maximum gain, from
+the full range of the dac_range samples, and the release pedestal, the
+step of the output as the chains turn off after the search, over the
+calibration samples. Both come from the sign-off run of section 4.1.
+The search leaves the output within about half a step plus the
+comparator's offset, and the pedestal adds to it.
+
+==========================  =========  =========  =========
+Figure                      tt         slow_cold  fast_hot
+==========================  =========  =========  =========
+DAC step at the output      20.2 mV    21.5 mV    18.9 mV
+Pedestal, sigma             4.06 mV    2.79 mV    6.10 mV
+Pedestal, worst             6.55 mV    4.37 mV    10.25 mV
+==========================  =========  =========  =========
+
 3.3 Reset
 ----------------------------------------------------------------
 
