@@ -34,7 +34,7 @@ The table below lists the findings of the first review.
      - fatal
      - Input pair and pseudo-resistors in pfet_01v8_lvt.
      - band_high and function at slow_cold, and the LNA input check in
-       every bench with the LNA. Today band_high is 15,660 Hz and
+       every bench with the LNA. Today band_high is 15,641 Hz and
        function -0.06 dB at slow_cold, and the input check passes
        at every corner.
    * - R2
@@ -44,7 +44,9 @@ The table below lists the findings of the first review.
      - Input devices of 400 um2 (now w = 200, l = 2), Cs = 10 pF, loads
        of three 20 um gates in series.
      - noise_ap at every corner. Today 3.00 uVrms at tt,
-       2.88 at slow_cold and 3.22 at fast_hot (gain 5).
+       2.88 at slow_cold and 3.22 at fast_hot at gain 5, and 4.12, 4.35
+       and 4.23 uVrms at gain 0, where the degenerated VGA ports (D1)
+       add their own noise.
    * - R3
      - band_low at fast_hot: gmin of 1e-12 S across each junction and
        the junction leakage shunted a pseudo-resistor that needs more
@@ -62,8 +64,8 @@ The table below lists the findings of the first review.
      - The CMFB amplifier drives the first-stage sinks, so one
        common-mode loop runs through both stages.
      - startup and pm_vga_cmfb at every gain. Today startup is
-       10.7 us at worst (limit 100 us) and pm_vga_cmfb
-       65.2 deg at worst.
+       10.8 us at worst (limit 100 us) and pm_vga_cmfb
+       64.1 deg at worst.
    * - R5
      - dac_range at fast_hot: the DAC half range fell below four sigma
        of the untrimmed offset with res_high_po 13% low, and port 3 was
@@ -122,7 +124,10 @@ The table below lists the findings of the first review.
      - function, spikes and calibration start from the operating point
        with VMOSR at VSS and run the logic clock only during the search.
      - .ci/run prints the wall time and CPU time of each sign-off run
-       and their sum against 9,000 CPU seconds. Today CPU_FIGURE
+       and their sum against 9,000 CPU seconds. Today 8,191 CPU s in all:
+       8,071 s (2,016 s of wall time on 8 cores) for the channel, planted
+       faults, the model, the logic bench and the flow included, and
+       120 s (45 s) for the drawn VGA.
 
 2. Second review
 ================================================================
@@ -158,7 +163,7 @@ The table below lists the three cases of the second reading.
      - The output load capacitor of the LNA has 0.86 MOhm of res_high_po
        in series, a zero near 60 kHz.
      - pm_lna, the worst margin over reset and six states along the
-       release. Today 72.5 deg at worst (fast_hot).
+       release. Today 72.7 deg at worst (fast_hot).
    * - S3
      - The search took one decision a bit while the noise check assumed a
        majority of three. VGA and DAC noise at the output is about
@@ -211,7 +216,7 @@ around the release. The table below lists its seven findings.
        took the margin, so the unit current is about 15 fA. The reset has its own nfet switch to VSS.
      - band_low at slow_cold and fast_hot, startup. Today band_low is
        0.16 Hz at slow_cold and 0.84 Hz at fast_hot against 1 Hz,
-       and startup 10.7 us at worst.
+       and startup 10.8 us at worst.
    * - C3
      - Well leakage through the TOhm chains: each well on its own source
        leaked 10.7 fA at 70 C through the chain, 40 mV or more from
@@ -446,13 +451,15 @@ its five findings.
 ================================================================
 
 Every figure of today comes from the sign-off runs of .ci/run on a clean
-clone of commit f95160b (2026-12-21), both configurations, with SIGNOFF
-PASS for each. The channel run took 1,308 s and the drawn VGA 32 s, and
-.ci/run took 1,356 s in all, the four planted faults of the channel
-included. The modelled residuals and the spike come from
-`make model-calibration` on commit 0046dd5, the THD levels from
-`make model-thd` on the tt parameters of commit b4daeb3, and the
-crossing figure of C5 from `make crossings` on commit 12f57ba, whose
-circuits are those of today. The failing cases quote the first cut's
-sign-off run of commit 5ad9f00 and, for C4, the release probes made on
-the calibration deck at tt while the gate ramp was chosen.
+clone of commit 9740c09 (2026-12-21): SIGNOFF PASS for the drawn VGA,
+and SIGNOFF OPEN for the channel, whose thd_gain, psrr and
+band_low_mismatch rows and the planted fault of the VGA ports without
+degeneration stand in signoff/pending (that last item was listed after
+the run, which had failed on it). The modelled residuals and the spike
+come from `make model-calibration` on commit 0046dd5, the THD levels
+from `make model-thd` on the tt parameters of commit b4daeb3, and the
+crossing figure of C5 from `make crossings` on commit 12f57ba. The
+failing cases of D1 to D8 quote the review's own runs of the signed-off
+channel, and those of R1 to C7 the first cut's sign-off run of commit
+5ad9f00 and, for C4, the release probes made on the calibration deck at
+tt while the gate ramp was chosen.
