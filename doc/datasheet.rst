@@ -533,15 +533,17 @@ section 4.2 (`make model-thd`, tt parameters of commit b4daeb3). THD is
 
 The calibration record runs annec_cal around the model over 1,000 seeds
 at each corner, with offset spreads from 16 mismatch runs of the blocks,
-the comparator's noise and the channel noise in reset
-(`make model-calibration`, commit 0046dd5). The table below gives its
-figures against the specification's 30 mV.
+the release pedestal from 16 runs of the pedestal deck, the comparator's
+noise and the channel noise in reset (`make model-calibration`, commit
+54b3512). The table below gives its figures after the release against
+the specification's 30 mV.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow_cold   fast_hot
 ==========================  ==========  ==========  ==========
-Worst residual              19.4 mV     20.3 mV     17.6 mV
-Residual sigma              8.0 mV      8.7 mV      7.9 mV
+Worst residual              21.3 mV     19.8 mV     24.7 mV
+Residual sigma              7.2 mV      7.3 mV      7.9 mV
+Pedestal sigma              3.08 mV     2.09 mV     4.72 mV
 Seeds over 30 mV            0           0           0
 Comparator noise estimate   0.70 mVrms  0.62 mVrms  0.82 mVrms
 Reset noise at comparator   2.7 mVrms   2.7 mVrms   2.8 mVrms
@@ -756,7 +758,9 @@ input pair or its cascode keeps less than 31 mV of drain-source margin
 20% and 80% of VDD. Where a figure is taken from an operating point at
 the nominal VMOSR, the bench solves it a second time by source stepping
 alone and prints no figure when the VGA output or either LNA output
-moves by more than 1 mV. Transient benches pulse CKC once at 2 us and
+moves by more than 1 mV. The THD decks also read the pair and cascode
+margins over the last period and print no figure when either falls below
+zero at the swing peak. Transient benches pulse CKC once at 2 us and
 check the latch afterwards. Small-signal benches cannot take a pulse, so
 they hold the latch in the state that a pulse leaves.
 

@@ -86,8 +86,8 @@ The table below lists the findings of the first review.
        every final code of 584 searches against the model's right code
        within the rounding that HALF gives. Today the residual before
        the release is within 10.9 mV over all 30 samples, the logic
-       bench finds no failure (1,168 with the planted inverted decision), and the modelled residual after
-       calibration is 20.3 mV at worst over 1,000 seeds a corner.
+       bench finds no failure (1,168 with the planted inverted decision), and the modelled residual
+       before the release is 17.7 mV at worst over 1,000 seeds a corner.
    * - R7
      - function and offset_trim: a search right after the VMOSR release
        trims a pedestal that decays over seconds.
@@ -174,7 +174,8 @@ The table below lists the three cases of the second reading.
      - The model's calibration record, with comparator noise of 0.62
        to 0.82 mVrms (an estimate from .noise over the integration
        time) and 2.7 to 2.8 mVrms of reset noise at the comparator.
-       Today the worst residual is 20.3 mV over 1,000 seeds a corner.
+       Today the worst residual after the release is 24.7 mV over
+       1,000 seeds a corner, with the pedestal drawn (fast_hot).
 
 3. Review of the first cut
 ================================================================
@@ -243,7 +244,7 @@ around the release. The table below lists its seven findings.
        and the pedestal beside it. Today the release moves the output by
        10.3 mV at worst, and offset_raw spans 22.6 mV to 309.7 mV. The model's
        calibration record over 1,000 seeds a corner, with comparator
-       and reset noise, reads 20.3 mV at worst, and a 100 uV spike
+       and reset noise and the pedestal, reads 24.7 mV at worst, and a 100 uV spike
        during the search moves no code in 100 seeds a corner. The same
        search in the recording state ended 342 mV off in the model.
    * - C5
@@ -335,7 +336,9 @@ eight findings.
        Today offset_trim is
        12.8 mV at worst (slow_cold sample 2) over 30 samples, and the
        pedestal spreads 4.06, 2.79 and 6.10 mV sigma at tt, slow_cold
-       and fast_hot, against the aim of 1.5 mV.
+       and fast_hot, against the aim of 1.5 mV. The model record, with
+       the pedestal drawn, reads 24.7 mV at worst over 1,000 seeds a
+       corner (fast_hot), and no seed over 30 mV.
    * - D4
      - The cmrr bench moved the bath and so measured the electrode
        divider (38.3 dB, flat over ten samples).
@@ -452,11 +455,11 @@ its five findings.
 
 Every figure of today comes from the sign-off runs of .ci/run on a clean
 clone of commit 9740c09 (2026-12-21): SIGNOFF PASS for the drawn VGA,
-and SIGNOFF OPEN for the channel, whose thd_gain, psrr and
-band_low_mismatch rows and the planted fault of the VGA ports without
-degeneration stand in signoff/pending (that last item was listed after
-the run, which had failed on it). The modelled residuals and the spike
-come from `make model-calibration` on commit 0046dd5, the THD levels
+and for the channel SIGNOFF FAIL on one item, the planted fault of the
+VGA ports without degeneration, which signoff can't judge while its row
+thd_gain is open. That fault has stood in signoff/pending since, beside
+the open rows thd_gain, psrr and band_low_mismatch. The modelled residuals and the spike
+come from `make model-calibration` on commit 54b3512, the THD levels
 from `make model-thd` on the tt parameters of commit b4daeb3, and the
 crossing figure of C5 from `make crossings` on commit 12f57ba. The
 failing cases of D1 to D8 quote the review's own runs of the signed-off

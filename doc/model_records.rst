@@ -177,42 +177,50 @@ doc/records/model_thd.txt.
 
 The calibration record runs annec_cal (rtl/annec_cal.sv) in Icarus
 around the model at maximum gain with VMOSR at VSS, over 1,000 seeds at
-each corner (`make model-calibration`, commit 0046dd5, 2026-12-21). The
+each corner (`make model-calibration`, commit 54b3512, 2026-12-21). The
 spreads of each corner come from 16 fixed-seed mismatch runs (seeds 1
-to 16) of the channel in reset at codes 31 to 48 and of the comparator
-bench, under the sign-off tool's ngspice settings. The VGA offset sigma
-is larger than the 3.3 mV untrimmed sigma budgeted at the VGA input, and
-so are the offsets before trim. The comparator noise is the estimate of section 2, and the
-channel noise is that of the reset state from .noise. In the first 100
-seeds of each corner a biphasic 100 uV spike of 1 ms starts during the
-search, and the codes are compared with those of the same seeds
-without it. The residual is the output offset at maximum gain with
-HALF low after the search.
+to 16) under the sign-off tool's ngspice settings: the channel in reset
+at codes 31 to 48, the comparator bench, and the pedestal deck
+(benches/pedestal.sp), which releases VMOSR at trim code 32 and reads the
+output step as the chains turn off. The model draws the pedestal from
+the mean and sigma of those runs and adds it at the release. The
+comparator noise is the estimate of section 2, and the channel noise is
+that of the reset state from .noise. In the first 100 seeds of each
+corner a biphasic 100 uV spike of 1 ms starts during the search, and the
+codes are compared with those of the same seeds without it. The held
+residual is the output offset at maximum gain with HALF low after the
+search, and the residual the same after the release.
 
 ==========================  ==========  ==========  ==========
 Figure                      tt          slow_cold   fast_hot
 ==========================  ==========  ==========  ==========
 LNA offset sigma            0.81 mV     0.82 mV     0.81 mV
-VGA port 1 offset sigma     4.87 mV     4.99 mV     4.83 mV
+VGA port 1 offset sigma     3.76 mV     3.81 mV     3.76 mV
 Comparator offset sigma     1.42 mV     1.39 mV     1.81 mV
 DAC unit sigma              1.6%        1.8%        1.4%
 Comparator noise estimate   0.70 mVrms  0.62 mVrms  0.82 mVrms
 Reset noise at comparator   2.7 mVrms   2.7 mVrms   2.8 mVrms
-Worst offset before trim    583 mV      596 mV      578 mV
-Worst residual              19.4 mV     20.3 mV     17.6 mV
-Residual sigma              8.0 mV      8.7 mV      7.9 mV
+Pedestal mean               0.11 mV     0.12 mV     0.12 mV
+Pedestal sigma              3.08 mV     2.09 mV     4.72 mV
+Worst offset before trim    455 mV      462 mV      456 mV
+Worst held residual         15.2 mV     17.7 mV     16.0 mV
+Worst residual              21.3 mV     19.8 mV     24.7 mV
+Residual sigma              7.2 mV      7.3 mV      7.9 mV
 Seeds over 30 mV            0           0           0
-Seeds off the right code    67          67          92
+Seeds off the right code    97          78          119
 Codes moved by the spike    0 of 100    0 of 100    0 of 100
 ==========================  ==========  ==========  ==========
 
-The residual holds 30 mV at every corner, with 9.7 mV of margin at
-worst. A seed off the right code ends one code away, where noise and the
-HALF unit's own error decide a code near a rounding boundary. The spike
-moves no code, because the LNA in reset passes no signal in the model. A
-single seed searched with VMOSR at its nominal value and the spike
-firing at 100 us (tt parameters without spreads, seed 4, `+recording`)
-ended at code 44 with 342 mV at the output. The table is in
+The residual holds 30 mV at every corner, with 5.3 mV of margin at
+worst (fast_hot), where the pedestal spreads most. It misses the aim of
+20 mV at tt and fast_hot over 1,000 seeds, while the 30 sign-off samples
+read 12.8 mV at worst. A seed off the right code ends one code away,
+where noise and the HALF unit's own error decide a code near a rounding
+boundary. The spike moves no code, because the LNA in reset passes no
+signal in the model. A single seed searched with VMOSR at its nominal
+value and the spike firing at 100 us (tt parameters without spreads,
+seed 4, `+recording`, commit 0046dd5 with the search at 1 MHz) ended at
+code 44 with 342 mV at the output. The table is in
 doc/records/model_calibration.txt.
 
 .. image:: plots/calibration_residual.png
