@@ -458,7 +458,9 @@ clone of commit 9740c09 (2026-12-21): SIGNOFF PASS for the drawn VGA,
 and for the channel SIGNOFF FAIL on one item, the planted fault of the
 VGA ports without degeneration, which signoff can't judge while its row
 thd_gain is open. That fault has stood in signoff/pending since, beside
-the open rows thd_gain, psrr and band_low_mismatch. The modelled residuals and the spike
+the open rows thd_gain, psrr and band_low_mismatch, and .ci/run on a
+clean clone of commit 54b3512 ended with the channel in SIGNOFF OPEN and
+the drawn VGA in SIGNOFF PASS, in 8,239 CPU s. The modelled residuals and the spike
 come from `make model-calibration` on commit 54b3512, the THD levels
 from `make model-thd` on the tt parameters of commit b4daeb3, and the
 crossing figure of C5 from `make crossings` on commit 12f57ba. The
