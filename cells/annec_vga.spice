@@ -43,9 +43,9 @@ XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2
 * their distortion still cancels. A longer chain lifts the input range but
 * swings the sources lower, and at 0 C the tails then leave saturation, so
 * 7 um devices are the THD optimum at slow_cold. The chains stay on at
-* every code, so that their inner nodes are never held by leakage alone,
-* which took the channel's femtoampere operating points to the transient
-* fallback, and at codes 2 to 7 the switches short them.
+* every code, so that no inner node of theirs is held by leakage alone,
+* and at codes 2 to 7 the switches short them, which leaves the pairs'
+* transconductance within 0.3 % of a joined tail.
 XMK1     S1A   SHORT S1B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.2 kOhm on, 0.3 % of the pair's gm
 XMK2     S2A   SHORT S2B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMR1_1   S1A   VDD   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 5 at code 0
