@@ -187,18 +187,20 @@ def mismatch_sample(corner, seed, vdd):
     names = ["lna_offset"] + [f"out_{code}" for code in OFFSET_CODES]
     values = dict(zip(names, measure.require(figures, names, f"{corner} seed {seed}")))
 
-    comparator = (ROOT / "benches" / "comparator.sp").read_text().splitlines()
-    figures = model_bench.run_deck("comparator", comparator[0].lstrip("* "), "\n".join(comparator[1:]),
-                                   folder, header, netlist, channel=False,
-                                   environment=mismatch_environment())
-    (values["comparator_mv"],) = measure.require(figures, ["offset_mv"], f"{corner} seed {seed}")
-
-    pedestal = (ROOT / "benches" / "pedestal.sp").read_text().splitlines()
-    figures = model_bench.run_deck("pedestal", pedestal[0].lstrip("* "), "\n".join(pedestal[1:]),
-                                   folder, header, netlist, channel=False,
-                                   environment=mismatch_environment())
-    (values["pedestal_mv"],) = measure.require(figures, ["pedestal_mv"], f"{corner} seed {seed}")
+    (values["comparator_mv"],) = bench_figures("comparator", ["offset_mv"], folder, header, netlist,
+                                               f"{corner} seed {seed}")
+    (values["pedestal_mv"],) = bench_figures("pedestal", ["pedestal_mv"], folder, header, netlist,
+                                             f"{corner} seed {seed}")
     return values
+
+
+def bench_figures(bench, names, folder, header, netlist, where):
+    """Figures of a sign-off deck run as it is on one mismatch sample."""
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    figures = model_bench.run_deck(bench, deck[0].lstrip("* "), "\n".join(deck[1:]),
+                                   folder, header, netlist, channel=False,
+                                   environment=mismatch_environment())
+    return measure.require(figures, names, where)
 
 
 def spreads(samples, gain):
