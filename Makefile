@@ -15,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
 NUM_CORES ?= 2
 
-.PHONY: all rtl layout flow logic unit signoff test demo table pending crossings records plots model-thd model-calibration clean
+.PHONY: all rtl layout flow logic unit reference signoff test demo table pending crossings records plots model-thd model-calibration clean
 
 all: rtl
 
@@ -74,20 +74,41 @@ pending:
 
 # Every configuration is run whole and timed, because the length of the
 # sign-off run is a budget of its own: CPU seconds of signoff and every
-# simulation it waited for, summed over the configurations.
-CPU_BUDGET := 9000
+# simulation it waited for, summed over the configurations. CPU seconds
+# differ about twofold between machines, so the budget is counted in
+# units of the CPU time of tools/cpu_reference.sp, the median of three
+# runs on the same machine.
+CPU_BUDGET_UNITS := 900
+REFERENCE := build/cpu_reference.txt
 
-signoff: rtl layout
-	@status=0; total=0; for config in $(CONFIGS); do \
+reference:
+	rm -f $(REFERENCE)
+	$(MAKE) -s $(REFERENCE)
+
+$(REFERENCE): tools/cpu_reference.sp
+	mkdir -p build/reference
+	@for run in 1 2 3; do \
+	    ( cd build/reference && /usr/bin/time -f "%U %S" -o cpu_$$run.txt ngspice -b ../../tools/cpu_reference.sp > run_$$run.log 2>&1 ) || exit 1; \
+	    grep -q "No. of Data Rows" build/reference/run_$$run.log || { echo "reference: the reference deck did not run"; exit 1; }; \
+	done
+	@for run in 1 2 3; do tail -n 1 build/reference/cpu_$$run.txt | awk '{ print $$1 + $$2 }'; done \
+	    | sort -g | sed -n 2p > $(REFERENCE)
+	@echo "reference deck CPU time (median of three): $$(cat $(REFERENCE)) s"
+
+signoff: rtl layout $(REFERENCE)
+	@status=0; total=0; reference=$$(cat $(REFERENCE)); \
+	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    /usr/bin/time -f "%U %S" -o build/signoff_cpu.txt signoff run $$config || status=$$?; \
 	    cpu=$$(tail -n 1 build/signoff_cpu.txt | awk '{ printf "%d", $$1 + $$2 + 0.5 }'); \
 	    total=$$(( total + cpu )); \
-	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s, CPU time: $$cpu s"; \
+	    units=$$(awk -v cpu=$$cpu -v ref=$$reference 'BEGIN { printf "%.0f", cpu/ref }'); \
+	    echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s, CPU time: $$cpu s, $$units reference units"; \
 	done; \
-	echo "signoff CPU time of every configuration: $$total s (budget $(CPU_BUDGET) s)"; \
-	if [ $$total -gt $(CPU_BUDGET) ]; then \
-	    echo "signoff: CPU time over its budget of $(CPU_BUDGET) s, which a 2-core machine can't finish in CI's time"; \
+	units=$$(awk -v cpu=$$total -v ref=$$reference 'BEGIN { printf "%.0f", cpu/ref }'); \
+	echo "signoff CPU time of every configuration: $$total s, $$units reference units of $$reference s (budget $(CPU_BUDGET_UNITS) units)"; \
+	if [ $$units -gt $(CPU_BUDGET_UNITS) ]; then \
+	    echo "signoff: CPU time over its budget of $(CPU_BUDGET_UNITS) reference units, which a 2-core machine can't finish in CI's time"; \
 	fi; exit $$status
 
 test: unit pending signoff

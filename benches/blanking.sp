@@ -32,7 +32,7 @@ xh vdd 0 elec bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/lnacheck.ngs
 
 * VMOSR reaches the blanking level 50 us before the artefact and is

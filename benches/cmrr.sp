@@ -21,9 +21,8 @@ Rpin_n    refe  eln    14k   noisy=0
 
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
-.include benches/include/opagree.ngs
 if $opfailed = 0
   * channel alone, under mismatch
   alter vdm acmag=1

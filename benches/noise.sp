@@ -10,9 +10,8 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
-.include benches/include/opagree.ngs
 if $opfailed = 0
   * action potential band
   noise v(outp,outn) vsig dec 40 300 10k

@@ -9,9 +9,8 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
-.include benches/include/opagree.ngs
 
 * N-side chain resistance from its devices' operating points, as the sum
 * of 1/gds, which leaves out the junction conductance to the well

@@ -10,10 +10,10 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 * figure is the whole channel seen from VDD.
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/lnacheck.ngs
-.include benches/include/opagree.ngs
 if $opfailed = 0
+  option reltol=1e-3
   tran 100n 60u 0 200n
   set latch_at = 5u
   .include benches/include/latchcheck.ngs

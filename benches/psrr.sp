@@ -15,9 +15,8 @@ Vripple   vddr  vdd    dc 0 ac 0
 * to the electrode.
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
-.include benches/include/opagree.ngs
 if $opfailed = 0
   alter vsig acmag=1
   ac lin 10 100 1k

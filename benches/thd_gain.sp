@@ -9,9 +9,8 @@ xh vdd 0 sige bath refe vmosr dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc cmpb outp outn 
 .control
 set num_threads=1
 set fourgridsize=1024
-op
+.include benches/include/recording.ngs
 .include benches/include/lnacheck.ngs
-.include benches/include/opagree.ngs
 .include benches/include/thd.ngs
 .endc
 .end

@@ -12,6 +12,7 @@
 .param vdd_ramp    = 10u
 .param release_at  = 1
 .param vmosr_final = {vmosr_level}
+.include benches/include/recording.spice
 
 Vdd       vdd   0      PWL(0 {vdd_start} {vdd_ramp} {vdd})
 Vmosr     vmosr vmosr_dc PWL(0 {vmosr_level} {release_at} {vmosr_level} {release_at+20u} {vmosr_final})

@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------
+# test_recording.py    Recording operating point by continuation
+# ----------------------------------------------------------------------
+import re
+import subprocess
+
+import pytest
+
+from test_loopbreak import CASES, ROOT
+
+DECK = CASES / "recording.sp"
+BENCH_LINE = "xh vdd vmosr outp outn toy_bench_divider"
+
+
+def run_deck(tmp_path, bench):
+    (tmp_path / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    deck = tmp_path / "recording.sp"
+    text = DECK.read_text()
+    assert BENCH_LINE in text
+    deck.write_text(text.replace(BENCH_LINE, f"xh vdd vmosr outp outn {bench}"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    log = result.stdout + result.stderr
+    values = {name: float(value) for name, value in
+              re.findall(r"(?m)^\s*(\w+) = ([-+0-9.eE]+)\s*$", log)}
+    return log, values
+
+
+def test_paths_that_agree_pass(tmp_path):
+    log, values = run_deck(tmp_path, "toy_bench_divider")
+    assert values["opfailed"] == 0
+    assert values["op_agree_mv"] < 0.01
+    assert "recording:" not in log
+    # the deck goes on in the recording state, at the op path's solution
+    assert values["kept_vmosr"] == pytest.approx(1.1)
+    assert values["kept_outp"] == pytest.approx(1.2005, abs=1e-3)
+
+
+def test_paths_in_two_states_fail_with_their_difference(tmp_path):
+    log, values = run_deck(tmp_path, "toy_bench_latch")
+    assert values["opfailed"] == 1
+    # the dc path keeps the reset side of the latch (-0.1 V), the op path
+    # the other (1.9 V)
+    assert values["op_agree_mv"] == pytest.approx(2000, rel=1e-3)
+    assert "recording: the two paths differ" in log
+
+
+def test_no_solution_in_the_recording_state_fails(tmp_path):
+    _, values = run_deck(tmp_path, "toy_bench_stuck")
+    assert values["opfailed"] == 1
+    assert values["op_agree_mv"] > 1
+
+
+def test_no_solution_in_the_reset_state_fails(tmp_path):
+    log, values = run_deck(tmp_path, "toy_bench_unsolved")
+    assert values["opfailed"] == 1
+    assert "op_agree_mv" not in values
+    assert "recording: the dc path from the reset state did not converge" in log
+
+
+def test_missing_nodesets_fail(tmp_path):
+    cases = tmp_path / "tests" / "cases"
+    cases.mkdir(parents=True)
+    (cases / "recording_cells.spice").write_text((CASES / "recording_cells.spice").read_text())
+    (tmp_path / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{tmp_path}' )\n")
+    deck = tmp_path / "recording.sp"
+    deck.write_text(DECK.read_text())
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    assert result.returncode != 0 or not re.search(r"(?m)^\s*opfailed = 0", result.stdout)
