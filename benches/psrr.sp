@@ -17,6 +17,10 @@ Vripple   vddr  vdd    dc 0 ac 0
 set num_threads=1
 .include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
+
+* pair well below VDD, which costs the pair its reverse body bias
+let well_drop_mv = 1e3*(v(vdd) - v(xh.xdut.xlna.pwell))
+echo "well_drop_mv = $&well_drop_mv"
 if $opfailed = 0
   alter vsig acmag=1
   ac lin 10 100 1k

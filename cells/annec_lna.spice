@@ -34,13 +34,60 @@ XMCPS2 cps_1     vcn      cps_2     VSS      sky130_fd_pr__nfet_01v8     w=0.5  
 XMCPS3 cps_2     vcn      cps_3     VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
 XMCPS4 cps_3     vcn      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
+* pair well
+* The pair's well takes its reverse bias from VDD through XMWELL, a
+* sub-threshold device near zero drain-source voltage whose gate copies a
+* replica of 32 pA to 51 pA, about 0.65 GOhm. With 5 pF to the tail the
+* well follows the tail at signal frequencies, so supply ripple stays off
+* the OTA gates (psrr 68 dB to 71 dB against 44 dB with the wells on VDD)
+* and the pair's gate-to-well capacitance is bootstrapped for the common
+* mode. The well sits within 4.8 mV of VDD against 11 pA of leakage at
+* fast_hot, so the pair keeps its reverse body bias and the swing at
+* fast_hot. The node carries only that leakage, so the recording
+* operating point starts it from the reset state's value (nodesets in
+* benches/include/recording.spice).
+XMWB   wb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMWN1  wb_1      wb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWN2  wg        wb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=20 ad=0.15  as=0.15  pd=1.58   ps=1.58
+XMWREP wg        wg       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XMWELL pwell     wg       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+* The diodes give the well a path from VDD that does not wait for the
+* replica current or the reset switch on the supply ramp, before the bias
+* is up. Near VDD they conduct far less than XMWELL.
+XMWDI  pwell     pwell    VDD       VDD      sky130_fd_pr__pfet_01v8     w=4     l=0.5 ad=1.16 as=1.16  pd=8.58   ps=8.58
+XMWDJ  pwell     pwell    VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=0.42  l=20 ad=0.12  as=0.12  pd=1.42   ps=1.42
+XCWELL pwell     tail               sky130_fd_pr__cap_mim_m3_1 w=50    l=50
+
+* well to substrate, 56 um x 24 um around both folded input devices
+XDWELL VSS       pwell    sky130_fd_pr__model__parasitic__diode_pd2nw area=1350 perim=160
+
+* The well is switched to VDD while the chain gates are held in reset
+* (rst high), so the reset state, from which the recording operating
+* point is reached, holds it firmly, and it comes up with the supply
+* ramp. At the release the tail falls and pulls the well 16 mV, 48 mV
+* and 105 mV down through XCWELL at slow_cold, tt and fast_hot (startup
+* bench), which XMWELL, carrying at most its replica current, restores
+* over about 10 ms. The sources stay reverse biased by 0.5 V meanwhile
+* at fast_hot. The switch is small, because the charge it leaves on the
+* well as it opens, and the well's settling from VDD to its recording
+* level (4.8 mV below VDD at fast_hot), reach the output as a baseline
+* drift over a few ms: with a 1 um by 2 um switch the function bench read
+* 0.23 dB and 0.26 dB of gain error at tt and fast_hot, with this one
+* 0.17 dB and 0.20 dB (0.14 dB and -0.05 dB with the wells on VDD).
+XMWIP  wsu_b     rst      VDD       VDD      sky130_fd_pr__pfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMWIN  wsu_b     rst      VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=1  ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMWSW  pwell     wsu_b    VDD       VDD      sky130_fd_pr__pfet_01v8     w=0.42  l=0.5 ad=0.12  as=0.12  pd=1.42   ps=1.42
+
 * ----------------------------------------------------------------------
 * CMFB replica
 * ----------------------------------------------------------------------
 
-* One eighth of a core half, with a copy of the input device and its
-* well, so that the 0.5 uA source sees the same drain voltage as the
-* tail at every corner.
+* One eighth of a core half, with a copy of the input device, so that
+* the 0.5 uA source sees the same drain voltage as the tail at every
+* corner. Its well stays on VDD, 4.8 mV at most above the pair's, because
+* on the pair's well it tied the CMFB bias to that node and some mismatch
+* samples found no operating point.
 XMRIN  vbn       VCM      rep_tail  VDD      sky130_fd_pr__pfet_01v8_lvt w=25    l=2  ad=7.25  as=7.25  pd=50.58  ps=50.58
 XMRC   vbn       vcn      rep_bot   VSS      sky130_fd_pr__nfet_01v8     w=0.5   l=1  ad=0.15  as=0.15  pd=1.58   ps=1.58
 XMRL1  rep_bot   vbn      rep_l1    VSS      sky130_fd_pr__nfet_01v8     w=1.875 l=20 m=2 mult=2 ad=0.54 as=0.54 pd=4.33 ps=4.33
@@ -52,12 +99,12 @@ XMRT   rep_sense VCM      VSS       VSS      sky130_fd_pr__nfet_01v8     w=0.5  
 * OTA core
 * ----------------------------------------------------------------------
 
-* Input pair, 400 um2 a device. The wells sit on VDD, and the reverse
-* body bias widens the source-gate voltage most at fast_hot, where the
-* pair and its cascode share it. W/L of 100 keeps slow_cold 0.14 V
-* below VDD at the tail.
-XMINP  top_n     inp_gate tail      VDD      sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
-XMINN  top_p     inn_gate tail      VDD      sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
+* Input pair, 400 um2 a device. The reverse body bias from the well
+* widens the source-gate voltage most at fast_hot, where the pair and
+* its cascode share it. W/L of 100 keeps slow_cold 0.14 V below VDD at
+* the tail.
+XMINP  top_n     inp_gate tail      pwell    sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
+XMINN  top_p     inn_gate tail      pwell    sky130_fd_pr__pfet_01v8_lvt w=200   l=2  ad=58    as=58    pd=400.58 ps=400.58
 
 * pmos cascodes
 XMCPN  OUTN      vcp      top_n     tail     sky130_fd_pr__pfet_01v8_lvt w=40    l=2  ad=11.6  as=11.6  pd=80.58  ps=80.58
@@ -181,6 +228,8 @@ Cw_outn     OUTN      VSS  5f
 Cw_inp_gate inp_gate  VSS  3f
 Cw_inn_gate inn_gate  VSS  3f
 Cw_tail     tail      VSS  3f
+Cw_pwell    pwell     VSS  3f
+Cw_wg       wg        VSS  2f
 Cw_sense    sense     VSS  2f
 Cw_vbn      vbn       VSS  2f
 Cw_vcn      vcn       VSS  2f

@@ -9,8 +9,11 @@
 .model toy_diode d is=1e-14
 .model toy_reset_short sw vt=0.5 vh=0.01 ron=1e15 roff=1
 
-* well-posed channel with diodes, whose state is the same in reset
+* well-posed channel with diodes, whose state is the same in reset, and
+* a pair well held by a GOhm from VDD
 .subckt toy_lna_divider vdd vmosr lnap lnan
+rwell vdd pwell 1G
+cwell pwell 0 5p
 r1 vdd lnap 10k
 d1 lnap 0 toy_diode
 r2 vdd lnan 20k
@@ -87,6 +90,7 @@ e2 outn 0 lnan 0 1
 .subckt toy_lna_unsolved vdd vmosr lnap lnan
 r1 vdd lnap 10k
 r2 lnap 0 10k
+rwell vdd pwell 1G
 bn lnan 0 v = 0.9 + 0.1*sqrt(v(vmosr) - 1)
 rgp lnap inp_gate 1G
 rgn lnan inn_gate 1G
