@@ -596,3 +596,115 @@ worst there, within the aim of 20 mV.
      - The draws follow the instance order, so a device added to the LNA
        moves the draws of every block behind it.
      - Samples are compared only within one netlist.
+
+7. Input stage and operating points
+================================================================
+
+The channel benches now reach the recording state from the reset state
+(benches/include/recording.ngs). The attempts below were run on the
+passband deck at gain 5, nominal and over ten samples, unless named.
+
+7.1 Operating point by continuation
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - A dc sweep of VMOSR from VSS to its nominal value in 3 and in 11
+       steps, the last point handed on as nodesets, and both paths
+       compared.
+     - Every point of the sweep after the first fell back to a fresh
+       operating point with gmin stepping, 41 CPU s for 23 points at
+       fast_hot. The same happened to the VGA alone swept by 1 uV at
+       its input, but not to the VGA with its loop open, nor when the
+       first point had been solved directly from nodesets on every node.
+       So ngspice's dc sweep is no continuation here once its first
+       point needed gmin stepping.
+   * - 2
+     - The reset state's LNA TOhm nodes and outputs handed to an op at
+       the nominal VMOSR as nodesets (alterparam and reset), compared
+       with a one-step dc path from the same reset state, reltol
+       tightened to 1e-4 for both. Kept.
+     - Every fast_hot sample printed a figure (op_agree_mv 0.002 to
+       0.03), where three did before, in 56 s of wall time against
+       51 s. tt samples 2, 9 and 10 (passband and cmrr, the same seeds)
+       still fail: both paths end in the transient fallback.
+   * - 3
+     - tt sample 2 alone: nodesets on every node of the reset state
+       (321 nodes from print all), direct iteration only.
+     - Newton diverges within 100 iterations, the LNA's load and CMFB
+       nodes at tens to hundreds of volts, the VGA outputs jumping
+       between 0.74 V and -0.68 V. pivtol at 1e-20 and 1e-24,
+       abstol at 1e-17 and 1e-18 and rshunt at 1e18 and 1e15 gave the
+       same.
+
+The OTA gate nodes in tt sample 2 sit within 0.3 mV of the LNA outputs
+in the reset state, and nothing but the chains reaches them at DC (the
+kit's pfet_01v8_lvt has no gate current, igcmod = 0), so the recording
+state has the same solution with the chains off. Their conductance then
+falls by eight decades to about 1e-14 S, below the 1e-13 pivot
+threshold and far below the residual that the LNA's other currents
+leave in a Newton step, and the iteration diverges from any start. In
+fast_hot samples the junctions on the gate node add about 0.3 pS and
+the same step converges. The three tt samples are pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first continuation deck stopped on "recording_nodes: illegal
+       index".
+     - ngspice reads $&recording_index inside a list index as the
+       variable recording and a suffix.
+     - An index vector without an underscore (slot).
+   * - reltol set before the sweep was back at 1e-3 in the op path.
+     - reset drops every option set in the control section.
+     - The option is set again after reset.
+   * - A NaN at the chain-well diode passed every check of the operating
+       point, because every comparison with NaN is false.
+     - The checks failed only on a comparison that held.
+     - Every check passes only on a comparison that holds, and the LNA
+       check sums the outputs, the LNA outputs, the supply current and
+       the well diodes' currents, which a NaN anywhere in the solve
+       reaches.
+
+7.2 Sign-off time
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Calibration clock as a gated sine in place of a pulse with four
+       breakpoints a cycle (tt, nominal).
+     - 3,418 timepoints against 5,193 and 14,201 iterations against
+       17,669, the same trim (code 31, 9.14 mV), but only 5 % less CPU,
+       because two thirds of the timepoints sit in the comparator's
+       decisions, with steps down to 20 ps.
+   * - The logic's outputs ramping in 10 ns into their buffers in place
+       of 1 ns.
+     - 13,530 iterations, another 5 %, the same trim.
+   * - trtol at 20 in the calibration transient.
+     - The same 14,201 iterations, so the steps are set by breakpoints
+       and events, not by the truncation error. Not kept.
+   * - Nodesets on every node from the first operating point of the
+       stability bench, written by wrnodev and included in a second run.
+     - 7,547 iterations against 21,923 and 51 s against 82 s, but the
+       VGA's operating point at the nominal VMOSR then fell to the
+       transient fallback and its margins read 0 and 53 deg. Not kept.
+   * - The Miller fault on a bench of the VGA's loops alone
+       (benches/vga_loops.sp), the degeneration fault on the VGA's THD
+       alone at codes 0 and 1 (benches/vga_thd.sp) and the Cf fault on
+       the mid-band gain of the pass-band bench.
+     - About 6 s, 12 s and 25 s a run against 124 s, 55 s and 180 s.
+       The VGA alone reads 64.3 deg at worst on its common-mode loop
+       (34.97 deg with the quarter Miller capacitors), -62.8 dB at worst
+       at codes 0 and 1 (-23.3 dB without degeneration), and the gain
+       64.4 dB at tt with Cf doubled.

@@ -64,5 +64,8 @@ acal      [clk_d rstn_d start_d cmp_d] [t5_d t4_d t3_d t2_d t1_d t0_d half_d ckc
 ackc      [ckcl_d ckcb_d] ckc_d ckc_or
 .model ckc_or d_or(rise_delay=1n fall_delay=1n)
 
+* The logic's outputs ramp in 10 ns into the buffers, which make the
+* edges that the channel sees. Ramps of 1 ns cost the calibration bench
+* 5 % more CPU for the same trim.
 aout      [t5_d t4_d t3_d t2_d t1_d t0_d half_d ckc_d done_d] [dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc done] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)

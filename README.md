@@ -105,7 +105,8 @@ and OpenROAD, and `signoff`:
 | `make demo` | builds the calibration logic, runs the spike train at tt and writes `doc/plots/spikes.png` |
 | `make layout` | draws the VGA core into `build/gds/annec_vga.gds` |
 | `make flow` | takes `annec_cal` through the stock OpenROAD flow into `build/flow` and prints its slack and violations |
-| `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time and CPU time, and their CPU time against the budget of 9,000 s |
+| `make reference` | times the fixed deck tools/cpu_reference.sp three times and keeps the median, the unit of the sign-off's CPU budget |
+| `make test` | runs the unit tests, prints the open items and runs `signoff run` on both configurations, each with its wall time, CPU time and reference units, and their sum against the budget of 900 units |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside CI, and writes `doc/crossings.rst` |
 | `make model-thd` | runs the model bench at tt and the model's THD over frequency at every gain, outside CI, into `doc/records/` and `doc/plots/model_thd.png` |
 | `make logic` | runs the logic bench of `annec_cal` around the model and its reset test in Icarus |
