@@ -15,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
 NUM_CORES ?= 2
 
-.PHONY: all rtl layout flow logic unit reference signoff test demo table pending crossings records plots model-thd model-calibration clean
+.PHONY: all rtl layout flow logic unit reference signoff test demo table pending crossings records thd-mismatch plots model-thd model-calibration clean
 
 all: rtl
 
@@ -154,6 +154,18 @@ records: rtl layout
 	signoff sim $(RECORD_CONFIG) record_ramp --at release_at=500u,6 -j 3
 	signoff sim $(RECORD_CONFIG) record_release -j 3
 	signoff sim $(RECORD_CONFIG) electrode --at cdl=10p,30p,98p,300p,1n -j 3
+
+# Outside CI: THD at 1 Vpp at gain codes 1 to 4 on the ten tt calibration
+# samples, each with the trim that its own search found in the same run.
+# The table is written with its misses even when a sample fails, so the
+# simulation's status is ignored here and the script reports each miss.
+THD_RUNS := build/signoff/thd_mismatch
+THD_CPU  := build/thd_mismatch_cpu.txt
+
+thd-mismatch: rtl layout
+	mkdir -p $(RECORDS)
+	-/usr/bin/time -f "%U %S" -o $(THD_CPU) signoff sim $(RECORD_CONFIG) thd_trimmed --corner tt -j $(NUM_CORES) --out $(THD_RUNS)
+	$(PYTHON) records/thd_mismatch.py $(THD_RUNS)/spec/thd_trimmed $(RECORDS)/thd_mismatch.txt --cpu $(THD_CPU)
 
 plots: rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
