@@ -13,12 +13,11 @@
 .param amplitude      = 100u
 .param tone           = 1k
 .param span           = 1m
+.param gain_db        = 70
 
 * VMOSR level while blanking: VSS, or the nominal value with blank = 0
 .param blank = 1
 Vblanklevel blanklevel 0 {(1 - blank)*vmosr_nom}
-
-.param gain_db        = 70
 
 .csparam artefact_on           = {artefact_start}
 .csparam recovery_end          = {artefact_end}
