@@ -75,9 +75,9 @@ set release_at_text = $&release_at
 set release_to_text = $&release_to
 alter @vmosr[pwl] = [ 0 $nominal_text $blank_from_text $nominal_text $blank_at_text $blank_text $release_at_text $blank_text $release_to_text $nominal_text ]
 
-* The transient keeps the default reltol, as thd.ngs does: at tt the
-* figure read the same within 1 us as with the tightened one, in two
-* thirds of the transient's CPU time.
+* The transient keeps the default reltol, as thd.ngs does. At tt the
+* figure read 1 us later than with the tightened one, for 6 % less CPU
+* time over the whole run.
 if $opfailed = 0
   save outp outn elec bath vdd xh.cmp
   option reltol=1e-3
