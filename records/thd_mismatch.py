@@ -93,7 +93,7 @@ def missed(value):
 
 
 def table(samples, command, stamp, cpu_s=None):
-    lines = [f"# Written by {command}, {stamp}",
+    lines = [f"# Written by {command} (records/thd_mismatch.py from the runs of records/thd_trimmed.sp), {stamp}",
              "# THD in dB at 1 kHz and 1 Vpp differential output at tt, each mismatch sample with the trim",
              f"# that its own calibration found in the same run; limit {LIMIT_DB:g} dB"]
     if cpu_s is not None:

@@ -75,7 +75,8 @@ def test_a_code_without_thd_is_a_miss_with_its_cause(tmp_path):
 def test_header_names_the_command(tmp_path):
     write_run(tmp_path, 1, run_log())
     lines = thd_mismatch.table(thd_mismatch.read_samples(tmp_path), "make thd-mismatch", "stamp", 12.4)
-    assert lines[0] == "# Written by make thd-mismatch, stamp"
+    assert lines[0].startswith("# Written by make thd-mismatch (records/thd_mismatch.py")
+    assert lines[0].endswith(", stamp")
     assert "# CPU time of the simulations: 12 s" in lines
 
 
