@@ -162,25 +162,38 @@ Stimulation on a neighbouring electrode puts tens of millivolts on the
 recording electrode for a few hundred microseconds. VMOSR is then held
 at VSS from about 50 us before the artefact to 50 us after it, so that
 the chains clamp the LNA inputs to its outputs and no charge is left on
-them. The table below gives the recovery from a biphasic artefact of
-50 mV and 200 us a phase on the recording electrode at maximum gain,
-measured as the time from the end of the artefact until a 100 uV spike
-(one 1 kHz period) comes through within 1 dB of 70 dB. Spikes follow the
-artefact every 1.2 ms from 0.2 ms on, so the blanked figure is the time
-of the first one.
+them, and is released by the same 20 us ramp as after calibration.
+
+The recovery is measured at maximum gain with a biphasic artefact of
+50 mV and 200 us a phase on the recording electrode, in series with a
+1 kHz tone of 100 uV that runs through the whole transient. Each period
+of the tone that starts 0 to 1 ms after the end of the artefact, in
+steps of 1 us, is read as one spike. A spike is recorded when its
+peak-to-peak, with the straight line between its ends taken off, reads
+within 1 dB of 70 dB, and that line moves by at most 1 uV referred to
+the electrode (3.2 mV at the output), a third of the input noise. The
+recovery is the earliest delay from which every later spike is
+recorded, so it follows the circuit and not a spike schedule.
+
+The table below gives the recovery at tt.
 
 ==========================  ==================================================
 Artefact handling           Recovery at tt
 ==========================  ==================================================
-VMOSR at VSS across it      0.199 ms, the first spike (blanking row)
-VMOSR left at 1.1 V         more than 6.5 ms: no spike within 1 dB by then
+VMOSR at VSS across it      0.159 ms (blanking row)
+VMOSR left at 1.1 V         none up to a delay of 5 ms
 ==========================  ==================================================
 
-Without blanking the output sits at the rail for the whole 6.5 ms run,
-and the LNA still holds 0.49 V of differential output at its end, which
-decays through the chains over about a second. That figure comes from
-`signoff sim signoff/annec.toml blanking --corner tt --at blank=0` on
-commit e811c65, outside CI.
+With blanking, spikes read within 1 dB of 70 dB from a delay of 0.053 ms,
+while the chain gates are still rising after the release. A spike that
+starts before the chains turn off is passed with a baseline step,
+because the chains hold the electrode's value at the moment they turn
+off, and the baseline holds its band from 0.159 ms. The spike at 1 ms
+reads 0.14 dB above 70 dB. Without blanking the output sits at a rail,
+and the spike at a delay of 5 ms still reads -133 dB against 70 dB.
+Both figures come from `signoff sim signoff/annec.toml blanking --corner
+tt` on commit cf47524, the second outside CI with `--at blank=0 --at
+span=5m`, which reads delays up to 5 ms.
 
 4. Characteristics
 ================================================================
@@ -320,8 +333,37 @@ The VGA alone, driven through 1 kOhm a side, keeps THD at 1 Vpp at
 code 1 (tt, slow_cold, fast_hot). Code 2 keeps the least margin of the
 undegenerated codes. Its even harmonics grow when ports 1 and 2 sit at
 different operating points: a port 3 imbalance that leaves 14 mV at the
-output takes the VGA alone from -53.2 dB to -34.2 dB at code 2, and no
-row holds THD under mismatch.
+output takes the VGA alone from -53.2 dB to -34.2 dB at code 2.
+
+A calibrated channel always carries such an imbalance, because port 3
+cancels the offset. `make thd-mismatch` (outside CI) therefore runs the
+calibration transient on each of the ten tt mismatch samples and then,
+in the same ngspice run and so on the same sample, THD at 1 Vpp at
+codes 1 to 4 with the trim that the search found on static sources. The
+table below summarises its record, doc/records/thd_mismatch.txt, which
+lists every sample and was written on commit 86250ea. The nominal
+channel reads -46.1 dB at code 2 (thd_gain at tt).
+
+======  =============  ==========  ==========
+Code    Samples read   Best, dB    Worst, dB
+======  =============  ==========  ==========
+1       8              -67.3       -44.7
+2       7              -39.4       -30.2
+3       7              -55.0       -43.9
+4       7              -66.3       -51.6
+======  =============  ==========  ==========
+
+Code 2 misses -40 dB in every sample that was read, by 0.6 dB (sample 5)
+to 9.8 dB (sample 4), while codes 1, 3 and 4 meet it. The trimmed output
+offset at code 2 is within 1.4 mV in every sample, so the loss does not
+come from an output sitting off its centre. Samples 9 and 10 give no THD
+at any code, because their recording operating point fails the agreement
+of its two paths (by 23 mV to 1.7 V) and the LNA input check. Sample 2
+gives none at codes 2 to 4: at codes 2 and 3 the transient's operating
+point was reached only by source stepping and left the LNA cascode out
+of saturation at the swing peak, and at code 4 the LNA inputs sat 0.41 V
+off their output common mode. The VGA is unchanged, and no sign-off row
+holds THD under mismatch yet.
 
 A trim found at code 5 leaves the offset below at codes 0 and 1, which
 the output sees at a gain of one or two. It was taken from operating
