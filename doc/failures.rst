@@ -708,3 +708,19 @@ the same step converges. The three tt samples are pending.
        (34.97 deg with the quarter Miller capacitors), -62.8 dB at worst
        at codes 0 and 1 (-23.3 dB without degeneration), and the gain
        64.4 dB at tt with Cf doubled.
+
+7.3 THD with each sample's own trim
+----------------------------------------------------------------
+
+`make thd-mismatch` on commit 86250ea calibrated each of the ten tt
+mismatch samples and ran THD at 1 Vpp at codes 1 to 4 with the trim that
+it found (doc/records/thd_mismatch.txt). Code 2 missed -40 dB in all
+seven samples that printed a figure, at -30.2 dB to -39.4 dB, while
+codes 1, 3 and 4 held -43.9 dB at worst and the nominal channel reads
+-46.1 dB at code 2. Code 2 is the first code without degeneration, and
+the trim that cancels the offset at port 3 leaves ports 1 and 2 at
+different operating points, so their even harmonics no longer cancel.
+Samples 9 and 10 printed no figure at any code, because their recording
+operating point failed as in the pass-band deck (section 7.1), and
+sample 2 printed code 1 only. The miss stands in signoff/pending with
+the VGA attempt below.
