@@ -724,3 +724,31 @@ Samples 9 and 10 printed no figure at any code, because their recording
 operating point failed as in the pass-band deck (section 7.1), and
 sample 2 printed code 1 only. The miss stands in signoff/pending with
 the VGA attempt below.
+
+One attempt was made at the VGA. In the VGA alone, an offset at port 1
+that port 3 nulls leaves port 2 balanced and port 1 carrying the whole
+imbalance, and after calibration the difference between the operating
+points of ports 1 and 2 is their own mismatch and the LNA's offset
+whatever the trim is, so neither port 3's share of the tail current nor
+the place of the trim changes it. The attempt widens the pairs' linear
+range instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Ports 1 and 2 at w = 3, l = 6 in place of w = 8, l = 2 (gm/Id
+       about 13 in place of 21 at tt), tails, port 3 and the DAC
+       unchanged. Kept (commit 28ef371).
+     - VGA alone at code 2 with 2 mV at port 1 nulled through port 3:
+       -44.5 dB against -31.4 dB; 4/4, 4/5, 2.5/6.5 and 2/8 read -37.9,
+       -39.8, -47.5 and -53.0 dB, and 2/8 put the tail sources at
+       0.15 V. Channel at code 2 with each sample's own trim on the
+       schematic: -42.6, -41.8 and -43.9 dB on tt samples 3, 4 and 7
+       (the three worst). The cost: the VGA alone at code 0 reads
+       -47.7 dB at slow_cold against -63.5 dB, and offset_trim 20.8 mV
+       at slow_cold against 12.8 mV, because port 3 now has 0.48 of
+       port 1's transconductance in place of 0.30.
