@@ -162,25 +162,38 @@ Stimulation on a neighbouring electrode puts tens of millivolts on the
 recording electrode for a few hundred microseconds. VMOSR is then held
 at VSS from about 50 us before the artefact to 50 us after it, so that
 the chains clamp the LNA inputs to its outputs and no charge is left on
-them. The table below gives the recovery from a biphasic artefact of
-50 mV and 200 us a phase on the recording electrode at maximum gain,
-measured as the time from the end of the artefact until a 100 uV spike
-(one 1 kHz period) comes through within 1 dB of 70 dB. Spikes follow the
-artefact every 1.2 ms from 0.2 ms on, so the blanked figure is the time
-of the first one.
+them, and is released by the same 20 us ramp as after calibration.
+
+The recovery is measured at maximum gain with a biphasic artefact of
+50 mV and 200 us a phase on the recording electrode, in series with a
+1 kHz tone of 100 uV that runs through the whole transient. Each period
+of the tone that starts 0 to 1 ms after the end of the artefact, in
+steps of 1 us, is read as one spike. A spike is recorded when its
+peak-to-peak, with the straight line between its ends taken off, reads
+within 1 dB of 70 dB, and that line moves by at most 1 uV referred to
+the electrode (3.2 mV at the output), a third of the input noise. The
+recovery is the earliest delay from which every later spike is
+recorded, so it follows the circuit and not a spike schedule.
+
+The table below gives the recovery at tt.
 
 ==========================  ==================================================
 Artefact handling           Recovery at tt
 ==========================  ==================================================
-VMOSR at VSS across it      0.199 ms, the first spike (blanking row)
-VMOSR left at 1.1 V         more than 6.5 ms: no spike within 1 dB by then
+VMOSR at VSS across it      0.159 ms (blanking row)
+VMOSR left at 1.1 V         none up to a delay of 5 ms
 ==========================  ==================================================
 
-Without blanking the output sits at the rail for the whole 6.5 ms run,
-and the LNA still holds 0.49 V of differential output at its end, which
-decays through the chains over about a second. That figure comes from
-`signoff sim signoff/annec.toml blanking --corner tt --at blank=0` on
-commit e811c65, outside CI.
+With blanking, spikes read within 1 dB of 70 dB from a delay of 0.053 ms,
+while the chain gates are still rising after the release. A spike that
+starts before the chains turn off is passed with a baseline step,
+because the chains hold the electrode's value at the moment they turn
+off, and the baseline holds its band from 0.159 ms. The spike at 1 ms
+reads 0.14 dB above 70 dB. Without blanking the output sits at a rail,
+and the spike at a delay of 5 ms still reads -133 dB against 70 dB.
+Both figures come from `signoff sim signoff/annec.toml blanking --corner
+tt` on commit cf47524, the second outside CI with `--at blank=0 --at
+span=5m`, which reads delays up to 5 ms.
 
 4. Characteristics
 ================================================================
@@ -315,13 +328,78 @@ Code    VGA gain    tt, Vpp     slow_cold   fast_hot
 The LNA sets the range at codes 0 and 1. At code 0 it must swing 0.25 V
 a side, and at fast_hot its cascode leaves saturation near 0.1 V a side,
 because the pair and its cascode share the pair's source-gate voltage.
-The VGA alone, driven through 1 kOhm a side, keeps THD at 1 Vpp at
+Before the change to ports 1 and 2 described below, the VGA alone,
+driven through 1 kOhm a side, kept THD at 1 Vpp at
 -65.1, -62.9 and -67.4 dB at code 0 and -67.3, -67.0 and -69.0 dB at
 code 1 (tt, slow_cold, fast_hot). Code 2 keeps the least margin of the
 undegenerated codes. Its even harmonics grow when ports 1 and 2 sit at
 different operating points: a port 3 imbalance that leaves 14 mV at the
-output takes the VGA alone from -53.2 dB to -34.2 dB at code 2, and no
-row holds THD under mismatch.
+output took the VGA alone from -53.2 dB to -34.2 dB at code 2.
+
+A calibrated channel always carries such an imbalance, because port 3
+cancels the offset. `make thd-mismatch` (outside CI) therefore runs the
+calibration transient on each of the ten tt mismatch samples and then,
+in the same ngspice run and so on the same sample, THD at 1 Vpp at
+codes 1 to 4 with the trim that the search found on static sources. The
+table below summarises its record, doc/records/thd_mismatch.txt, which
+lists every sample and was written on commit 86250ea. The nominal
+channel reads -46.1 dB at code 2 (thd_gain at tt).
+
+======  =============  ==========  ==========
+Code    Samples read   Best, dB    Worst, dB
+======  =============  ==========  ==========
+1       8              -67.3       -44.7
+2       7              -39.4       -30.2
+3       7              -55.0       -43.9
+4       7              -66.3       -51.6
+======  =============  ==========  ==========
+
+Code 2 misses -40 dB in every sample that was read, by 0.6 dB (sample 5)
+to 9.8 dB (sample 4), while codes 1, 3 and 4 meet it. The trimmed output
+offset at code 2 is within 1.4 mV in every sample, so the loss does not
+come from an output sitting off its centre. Samples 9 and 10 give no THD
+at any code, because their recording operating point fails the agreement
+of its two paths (by 23 mV to 1.7 V) and the LNA input check. Sample 2
+gives none at codes 2 to 4: at codes 2 and 3 the transient's operating
+point was reached only by source stepping and left the LNA cascode out
+of saturation at the swing peak, and at code 4 the LNA inputs sat 0.41 V
+off their output common mode. The table is of the VGA before the change
+below, and no sign-off row holds THD under mismatch yet.
+
+Ports 1 and 2 were then changed from W/L = 8/2 to 3/6 (gm/Id near 21 to
+near 13 at tt) to widen their linear range at code 2, the first
+undegenerated code. Port 3 and the DAC are unchanged. The distortion
+depends on the difference between the operating points of ports 1 and 2,
+not on the size of the trim, so the change targets the pairs' linearity.
+The results below were measured on the schematic at tt. Samples 3, 4 and
+7 ran the thd_trimmed deck at code 2 only, and `make thd-mismatch` has
+not been rerun on the changed VGA.
+
+The VGA-alone runs at code 2 used two probes. The first puts 2 mV of
+differential offset on port 1 and nulls the output through port 3. The
+second puts enough imbalance on port 3 to leave 14 mV at the output.
+
+==========================================  ==========  ==========
+Case at code 2                              W/L 8/2     W/L 3/6
+==========================================  ==========  ==========
+VGA alone, 2 mV on port 1 nulled by port 3  -31.4 dB    -44.5 dB
+VGA alone, 14 mV at the output from port 3  -26.3 dB    -39.7 dB
+Channel, sample 3 with its own trim         -33.0 dB    -42.6 dB
+Channel, sample 4 with its own trim         -30.2 dB    -41.8 dB
+Channel, sample 7 with its own trim         -34.8 dB    -43.9 dB
+==========================================  ==========  ==========
+
+The channel figures before the change are from the record above. The
+change costs DAC resolution at the output, because port 3 now has 0.48
+of the port 1 transconductance instead of 0.30. The DAC half range at the
+output is 0.90 V to 1.20 V over the corners, and offset_trim at
+slow_cold reads 20.8 mV at worst over ten samples on the schematic. In
+return dac_range falls from 0.213 to 0.184 at fast_hot (schematic, ten
+samples), because the pairs' offset current is smaller. noise_ap at codes
+2 and 5 rises by about 1 % at every corner and falls by about 3 % at
+code 0. The VGA alone at code 0 reads -58.4, -47.7 and -65.6 dB (tt,
+slow_cold, fast_hot), against -65.6, -63.5 and -68.0 dB before, because
+the degeneration divides a smaller transconductance.
 
 A trim found at code 5 leaves the offset below at codes 0 and 1, which
 the output sees at a gain of one or two. It was taken from operating
@@ -669,9 +747,9 @@ unequal channel charge that the chains leave on Cf as they turn off
 ----------------------------------------------------------------
 
 The first stage is a folded cascode summing three NMOS pairs: port 1
-from the LNA and port 2 from the ladder taps (w = 8, l = 2, 1 uA a
-device), and port 3 from the DAC (w = 1.2, l = 8, gm/Id near 9, 0.3 of
-the port 1 transconductance). The folded branches are fed by nine
+from the LNA and port 2 from the ladder taps (w = 3, l = 6, 1 uA a
+device, gm/Id near 13), and port 3 from the DAC (w = 1.2, l = 8, gm/Id
+near 9, 0.48 of the port 1 transconductance). The folded branches are fed by nine
 pfet_01v8_lvt fingers of W/L = 2/4 a side, 4.2 uA to 4.4 uA in all
 over the corners, and every other
 source on IB, the master included, uses the same finger, so that the
@@ -691,8 +769,8 @@ the DAC range at the calibration's code 5 are those of undegenerated
 ports. At codes 0 and 1 the switch opens and a chain of four triode
 nfet_01v8 devices (w = 0.42, l = 7, 90 kOhm to 99 kOhm each over the
 corners) joins the sources, which divides the transconductance by about
-five at code 0. At code 1 two switches short the outer devices, which
-divides it by about three. Both ports are switched alike, so that their
+3.2 at code 0. At code 1 two switches short the outer devices, which
+divides it by about 2.1. Both ports are switched alike, so that their
 distortion still cancels. The chains stay on at every code, so that their
 inner nodes are never held by leakage alone.
 

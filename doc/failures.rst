@@ -596,3 +596,159 @@ worst there, within the aim of 20 mV.
      - The draws follow the instance order, so a device added to the LNA
        moves the draws of every block behind it.
      - Samples are compared only within one netlist.
+
+7. Input stage and operating points
+================================================================
+
+The channel benches now reach the recording state from the reset state
+(benches/include/recording.ngs). The attempts below were run on the
+passband deck at gain 5, nominal and over ten samples, unless named.
+
+7.1 Operating point by continuation
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - A dc sweep of VMOSR from VSS to its nominal value in 3 and in 11
+       steps, the last point handed on as nodesets, and both paths
+       compared.
+     - Every point of the sweep after the first fell back to a fresh
+       operating point with gmin stepping, 41 CPU s for 23 points at
+       fast_hot. The same happened to the VGA alone swept by 1 uV at
+       its input, but not to the VGA with its loop open, nor when the
+       first point had been solved directly from nodesets on every node.
+       So ngspice's dc sweep is no continuation here once its first
+       point needed gmin stepping.
+   * - 2
+     - The reset state's LNA TOhm nodes and outputs handed to an op at
+       the nominal VMOSR as nodesets (alterparam and reset), compared
+       with a one-step dc path from the same reset state, reltol
+       tightened to 1e-4 for both. Kept.
+     - Every fast_hot sample printed a figure (op_agree_mv 0.002 to
+       0.03), where three did before, in 56 s of wall time against
+       51 s. tt samples 2, 9 and 10 (passband and cmrr, the same seeds)
+       still fail: both paths end in the transient fallback.
+   * - 3
+     - tt sample 2 alone: nodesets on every node of the reset state
+       (321 nodes from print all), direct iteration only.
+     - Newton diverges within 100 iterations, the LNA's load and CMFB
+       nodes at tens to hundreds of volts, the VGA outputs jumping
+       between 0.74 V and -0.68 V. pivtol at 1e-20 and 1e-24,
+       abstol at 1e-17 and 1e-18 and rshunt at 1e18 and 1e15 gave the
+       same.
+
+The OTA gate nodes in tt sample 2 sit within 0.3 mV of the LNA outputs
+in the reset state, and nothing but the chains reaches them at DC (the
+kit's pfet_01v8_lvt has no gate current, igcmod = 0), so the recording
+state has the same solution with the chains off. Their conductance then
+falls by eight decades to about 1e-14 S, below the 1e-13 pivot
+threshold and far below the residual that the LNA's other currents
+leave in a Newton step, and the iteration diverges from any start. In
+fast_hot samples the junctions on the gate node add about 0.3 pS and
+the same step converges. The three tt samples are pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first continuation deck stopped on "recording_nodes: illegal
+       index".
+     - ngspice reads $&recording_index inside a list index as the
+       variable recording and a suffix.
+     - An index vector without an underscore (slot).
+   * - reltol set before the sweep was back at 1e-3 in the op path.
+     - reset drops every option set in the control section.
+     - The option is set again after reset.
+   * - A NaN at the chain-well diode passed every check of the operating
+       point, because every comparison with NaN is false.
+     - The checks failed only on a comparison that held.
+     - Every check passes only on a comparison that holds, and the LNA
+       check sums the outputs, the LNA outputs, the supply current and
+       the well diodes' currents, which a NaN anywhere in the solve
+       reaches.
+
+7.2 Sign-off time
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Calibration clock as a gated sine in place of a pulse with four
+       breakpoints a cycle (tt, nominal).
+     - 3,418 timepoints against 5,193 and 14,201 iterations against
+       17,669, the same trim (code 31, 9.14 mV), but only 5 % less CPU,
+       because two thirds of the timepoints sit in the comparator's
+       decisions, with steps down to 20 ps.
+   * - The logic's outputs ramping in 10 ns into their buffers in place
+       of 1 ns.
+     - 13,530 iterations, another 5 %, the same trim.
+   * - trtol at 20 in the calibration transient.
+     - The same 14,201 iterations, so the steps are set by breakpoints
+       and events, not by the truncation error. Not kept.
+   * - Nodesets on every node from the first operating point of the
+       stability bench, written by wrnodev and included in a second run.
+     - 7,547 iterations against 21,923 and 51 s against 82 s, but the
+       VGA's operating point at the nominal VMOSR then fell to the
+       transient fallback and its margins read 0 and 53 deg. Not kept.
+   * - The Miller fault on a bench of the VGA's loops alone
+       (benches/vga_loops.sp), the degeneration fault on the VGA's THD
+       alone at codes 0 and 1 (benches/vga_thd.sp) and the Cf fault on
+       the mid-band gain of the pass-band bench.
+     - About 6 s, 12 s and 25 s a run against 124 s, 55 s and 180 s.
+       The VGA alone reads 64.3 deg at worst on its common-mode loop
+       (34.97 deg with the quarter Miller capacitors), -62.8 dB at worst
+       at codes 0 and 1 (-23.3 dB without degeneration), and the gain
+       64.4 dB at tt with Cf doubled.
+
+7.3 THD with each sample's own trim
+----------------------------------------------------------------
+
+`make thd-mismatch` on commit 86250ea calibrated each of the ten tt
+mismatch samples and ran THD at 1 Vpp at codes 1 to 4 with the trim that
+it found (doc/records/thd_mismatch.txt). Code 2 missed -40 dB in all
+seven samples that printed a figure, at -30.2 dB to -39.4 dB, while
+codes 1, 3 and 4 held -43.9 dB at worst and the nominal channel reads
+-46.1 dB at code 2. Code 2 is the first code without degeneration, and
+the trim that cancels the offset at port 3 leaves ports 1 and 2 at
+different operating points, so their even harmonics no longer cancel.
+Samples 9 and 10 printed no figure at any code, because their recording
+operating point failed as in the pass-band deck (section 7.1), and
+sample 2 printed code 1 only. The miss stands in signoff/pending with
+the VGA attempt below.
+
+One attempt was made at the VGA. In the VGA alone, an offset at port 1
+that port 3 nulls leaves port 2 balanced and port 1 carrying the whole
+imbalance, and after calibration the difference between the operating
+points of ports 1 and 2 is their own mismatch and the LNA's offset
+whatever the trim is, so neither port 3's share of the tail current nor
+the place of the trim changes it. The attempt widens the pairs' linear
+range instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Ports 1 and 2 at w = 3, l = 6 in place of w = 8, l = 2 (gm/Id
+       about 13 in place of 21 at tt), tails, port 3 and the DAC
+       unchanged. Kept (commit 28ef371).
+     - VGA alone at code 2 with 2 mV at port 1 nulled through port 3:
+       -44.5 dB against -31.4 dB; 4/4, 4/5, 2.5/6.5 and 2/8 read -37.9,
+       -39.8, -47.5 and -53.0 dB, and 2/8 put the tail sources at
+       0.15 V. Channel at code 2 with each sample's own trim on the
+       schematic: -42.6, -41.8 and -43.9 dB on tt samples 3, 4 and 7
+       (the three worst). The cost: the VGA alone at code 0 reads
+       -47.7 dB at slow_cold against -63.5 dB, and offset_trim 20.8 mV
+       at slow_cold against 12.8 mV, because port 3 now has 0.48 of
+       port 1's transconductance in place of 0.30.

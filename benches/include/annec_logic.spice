@@ -29,13 +29,18 @@ Vmosrstep vmosr_dc 0    dc 0
 * ----------------------------------------------------------------------
 * Logic inputs
 * ----------------------------------------------------------------------
-* The clock is a pulse source, so that each of its edges is a breakpoint
-* of the transient. A digital oscillator let the solver step over whole
-* CKC pulses once the analog nodes were quiet, and the search then read a
-* stale comparator decision. The clock only reaches the bridge, so its
-* edges are 100 ns: with 1 ns edges the steps cut at each breakpoint cost
-* the calibration bench 2.7 times the CPU for the same trim.
-Vclock    clock_a 0     PULSE(0 {vdd} {clock_on} 100n 100n {clock_period/2 - 100n} {clock_period} {clock_cycles})
+* The clock is a sine from VSS to VDD that starts at clock_on and is
+* cancelled by a second sine at clock_off, a whole number of periods
+* later. Before its delay each sine holds its starting value, half VDD
+* below and above, so the two add to VSS while the clock is off. A pulse clock made four breakpoints a cycle, after each of which
+* the solver restarted from short steps, for two thirds of the
+* calibration bench's timepoints. The sine's crossings are seen at the
+* next timepoint, at most one largest step late, and each decision still
+* follows the clock edge that caused it. A digital oscillator is not used
+* because the solver then stepped over whole CKC pulses once the analog
+* nodes were quiet, and the search read a stale comparator decision.
+Vclockon  clock_a  clock_s2 SIN(0 {vdd/2} {1/clock_period} {clock_on} 0 -90)
+Vclockoff clock_s2 0        SIN(0 {-vdd/2} {1/clock_period} {clock_off} 0 -90)
 
 * Verilator sees no edge at time zero, so rst_n starts high and falls
 * once to reset the logic before its clock runs.
@@ -59,5 +64,8 @@ acal      [clk_d rstn_d start_d cmp_d] [t5_d t4_d t3_d t2_d t1_d t0_d half_d ckc
 ackc      [ckcl_d ckcb_d] ckc_d ckc_or
 .model ckc_or d_or(rise_delay=1n fall_delay=1n)
 
+* The logic's outputs ramp in 10 ns into the buffers, which make the
+* edges that the channel sees. Ramps of 1 ns cost the calibration bench
+* 5 % more CPU for the same trim.
 aout      [t5_d t4_d t3_d t2_d t1_d t0_d half_d ckc_d done_d] [dt5 dt4 dt3 dt2 dt1 dt0 dhalf dckc done] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
