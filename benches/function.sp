@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_logic.spice
+.include benches/include/clock_pulse.spice
 .param amplitude = 100u
 
 * Five periods of 1 kHz at 100 uV: a sine that starts at 0.6 ms and a

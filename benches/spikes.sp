@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_logic.spice
+.include benches/include/clock_pulse.spice
 .param amplitude = 100u
 
 * ----------------------------------------------------------------------

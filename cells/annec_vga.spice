@@ -28,16 +28,13 @@ XMT2_1     S2A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad
 XMT2_2     S2B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMT3     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=3     l=2     ad=0.87   as=0.87   pd=6.58   ps=6.58
 
-* port 1, 18 um2 a device for offset
-* A trimmed channel leaves ports 1 and 2 at different operating points, so
-* their even harmonics no longer cancel. W/L = 0.5 (gm/Id near 13) widens the
-* pairs' linear range for code 2, the first undegenerated code.
-XM1A     FA    INP   S1A   VSS  sky130_fd_pr__nfet_01v8     w=3     l=6     ad=0.87   as=0.87   pd=6.58   ps=6.58
-XM1B     FB    INN   S1B   VSS  sky130_fd_pr__nfet_01v8     w=3     l=6     ad=0.87   as=0.87   pd=6.58   ps=6.58
+* port 1, 16 um2 a device for offset
+XM1A     FA    INP   S1A   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM1B     FB    INN   S1B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * port 2, a copy of port 1
-XM2A     FA    FBN   S2A   VSS  sky130_fd_pr__nfet_01v8     w=3     l=6     ad=0.87   as=0.87   pd=6.58   ps=6.58
-XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=3     l=6     ad=0.87   as=0.87   pd=6.58   ps=6.58
+XM2A     FA    FBN   S2A   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * port degeneration
 * The switches short the split sources at codes 2 to 7. At code 0 a chain of
@@ -51,7 +48,7 @@ XM2B     FB    FBP   S2B   VSS  sky130_fd_pr__nfet_01v8     w=3     l=6     ad=0
 * transconductance within 0.3 % of a joined tail.
 XMK1     S1A   SHORT S1B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ 0.2 kOhm on, 0.3 % of the pair's gm
 XMK2     S2A   SHORT S2B   VSS  sky130_fd_pr__nfet_01v8     w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMR1_1   S1A   VDD   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 3.2 at code 0
+XMR1_1   S1A   VDD   D1A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 90 to 99 kOhm over the corners, gm divided by 5 at code 0
 XMR1_2   D1A   VDD   D1M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMR1_3   D1M   VDD   D1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMR1_4   D1B   VDD   S1B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -59,7 +56,7 @@ XMR2_1   S2A   VDD   D2A   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0
 XMR2_2   D2A   VDD   D2M   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMR2_3   D2M   VDD   D2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMR2_4   D2B   VDD   S2B   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=7     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMH1_1   S1A   SEL1  D1A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1 kOhm on, gm divided by 2.1 at code 1
+XMH1_1   S1A   SEL1  D1A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1 kOhm on, gm divided by 3 at code 1
 XMH1_2   D1B   SEL1  S1B   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMH2_1   S2A   SEL1  D2A   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMH2_2   D2B   SEL1  S2B   VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58

@@ -328,13 +328,12 @@ Code    VGA gain    tt, Vpp     slow_cold   fast_hot
 The LNA sets the range at codes 0 and 1. At code 0 it must swing 0.25 V
 a side, and at fast_hot its cascode leaves saturation near 0.1 V a side,
 because the pair and its cascode share the pair's source-gate voltage.
-Before the change to ports 1 and 2 described below, the VGA alone,
-driven through 1 kOhm a side, kept THD at 1 Vpp at
+The VGA alone, driven through 1 kOhm a side, keeps THD at 1 Vpp at
 -65.1, -62.9 and -67.4 dB at code 0 and -67.3, -67.0 and -69.0 dB at
 code 1 (tt, slow_cold, fast_hot). Code 2 keeps the least margin of the
 undegenerated codes. Its even harmonics grow when ports 1 and 2 sit at
 different operating points: a port 3 imbalance that leaves 14 mV at the
-output took the VGA alone from -53.2 dB to -34.2 dB at code 2.
+output takes the VGA alone from -53.2 dB to -34.2 dB at code 2.
 
 A calibrated channel always carries such an imbalance, because port 3
 cancels the offset. `make thd-mismatch` (outside CI) therefore runs the
@@ -363,43 +362,8 @@ of its two paths (by 23 mV to 1.7 V) and the LNA input check. Sample 2
 gives none at codes 2 to 4: at codes 2 and 3 the transient's operating
 point was reached only by source stepping and left the LNA cascode out
 of saturation at the swing peak, and at code 4 the LNA inputs sat 0.41 V
-off their output common mode. The table is of the VGA before the change
-below, and no sign-off row holds THD under mismatch yet.
-
-Ports 1 and 2 were then changed from W/L = 8/2 to 3/6 (gm/Id near 21 to
-near 13 at tt) to widen their linear range at code 2, the first
-undegenerated code. Port 3 and the DAC are unchanged. The distortion
-depends on the difference between the operating points of ports 1 and 2,
-not on the size of the trim, so the change targets the pairs' linearity.
-The results below were measured on the schematic at tt. Samples 3, 4 and
-7 ran the thd_trimmed deck at code 2 only, and `make thd-mismatch` has
-not been rerun on the changed VGA.
-
-The VGA-alone runs at code 2 used two probes. The first puts 2 mV of
-differential offset on port 1 and nulls the output through port 3. The
-second puts enough imbalance on port 3 to leave 14 mV at the output.
-
-==========================================  ==========  ==========
-Case at code 2                              W/L 8/2     W/L 3/6
-==========================================  ==========  ==========
-VGA alone, 2 mV on port 1 nulled by port 3  -31.4 dB    -44.5 dB
-VGA alone, 14 mV at the output from port 3  -26.3 dB    -39.7 dB
-Channel, sample 3 with its own trim         -33.0 dB    -42.6 dB
-Channel, sample 4 with its own trim         -30.2 dB    -41.8 dB
-Channel, sample 7 with its own trim         -34.8 dB    -43.9 dB
-==========================================  ==========  ==========
-
-The channel figures before the change are from the record above. The
-change costs DAC resolution at the output, because port 3 now has 0.48
-of the port 1 transconductance instead of 0.30. The DAC half range at the
-output is 0.90 V to 1.20 V over the corners, and offset_trim at
-slow_cold reads 20.8 mV at worst over ten samples on the schematic. In
-return dac_range falls from 0.213 to 0.184 at fast_hot (schematic, ten
-samples), because the pairs' offset current is smaller. noise_ap at codes
-2 and 5 rises by about 1 % at every corner and falls by about 3 % at
-code 0. The VGA alone at code 0 reads -58.4, -47.7 and -65.6 dB (tt,
-slow_cold, fast_hot), against -65.6, -63.5 and -68.0 dB before, because
-the degeneration divides a smaller transconductance.
+off their output common mode. The VGA is unchanged, and no sign-off row
+holds THD under mismatch yet.
 
 A trim found at code 5 leaves the offset below at codes 0 and 1, which
 the output sees at a gain of one or two. It was taken from operating
@@ -747,9 +711,9 @@ unequal channel charge that the chains leave on Cf as they turn off
 ----------------------------------------------------------------
 
 The first stage is a folded cascode summing three NMOS pairs: port 1
-from the LNA and port 2 from the ladder taps (w = 3, l = 6, 1 uA a
-device, gm/Id near 13), and port 3 from the DAC (w = 1.2, l = 8, gm/Id
-near 9, 0.48 of the port 1 transconductance). The folded branches are fed by nine
+from the LNA and port 2 from the ladder taps (w = 8, l = 2, 1 uA a
+device), and port 3 from the DAC (w = 1.2, l = 8, gm/Id near 9, 0.3 of
+the port 1 transconductance). The folded branches are fed by nine
 pfet_01v8_lvt fingers of W/L = 2/4 a side, 4.2 uA to 4.4 uA in all
 over the corners, and every other
 source on IB, the master included, uses the same finger, so that the
@@ -769,8 +733,8 @@ the DAC range at the calibration's code 5 are those of undegenerated
 ports. At codes 0 and 1 the switch opens and a chain of four triode
 nfet_01v8 devices (w = 0.42, l = 7, 90 kOhm to 99 kOhm each over the
 corners) joins the sources, which divides the transconductance by about
-3.2 at code 0. At code 1 two switches short the outer devices, which
-divides it by about 2.1. Both ports are switched alike, so that their
+five at code 0. At code 1 two switches short the outer devices, which
+divides it by about three. Both ports are switched alike, so that their
 distortion still cancels. The chains stay on at every code, so that their
 inner nodes are never held by leakage alone.
 

@@ -742,7 +742,7 @@ range instead.
    * - 1
      - Ports 1 and 2 at w = 3, l = 6 in place of w = 8, l = 2 (gm/Id
        about 13 in place of 21 at tt), tails, port 3 and the DAC
-       unchanged. Kept (commit 28ef371).
+       unchanged. Kept in commit 28ef371, taken out again (below).
      - VGA alone at code 2 with 2 mV at port 1 nulled through port 3:
        -44.5 dB against -31.4 dB; 4/4, 4/5, 2.5/6.5 and 2/8 read -37.9,
        -39.8, -47.5 and -53.0 dB, and 2/8 put the tail sources at
@@ -752,3 +752,13 @@ range instead.
        -47.7 dB at slow_cold against -63.5 dB, and offset_trim 20.8 mV
        at slow_cold against 12.8 mV, because port 3 now has 0.48 of
        port 1's transconductance in place of 0.30.
+       dac_range then missed its limit of 0.25: 0.290 at tt and 0.310 at
+       fast_hot in the clean-clone CI run of commit 9d6ab72, and 0.290
+       at tt again in `signoff sim` with the drawn VGA rebuilt from the
+       changed cell. The untrimmed offset at the output rose from 114 mV
+       to 302 mV sigma at tt and the DAC half range only from 640 mV to
+       1,040 mV. The dac_range figure of 0.184 quoted for the change was
+       not reproduced. With ports 1 and 2 back at 8/2 and the filtered
+       well kept, dac_range reads 0.178 at tt and 0.187 at fast_hot
+       (`signoff sim`, ten samples), and code 2 with each sample's own
+       trim stays pending.

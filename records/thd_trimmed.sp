@@ -2,6 +2,7 @@
 .include cells/annec_channel.spice
 .include benches/include/annec_bench.spice
 .include benches/include/annec_logic.spice
+.include benches/include/clock_sine.spice
 .include benches/include/well_imbalance.spice
 
 * ----------------------------------------------------------------------
