@@ -130,40 +130,42 @@ XDWP   VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=15.4 
 * Pseudo-resistor gate driver
 * ----------------------------------------------------------------------
 
-* replica current, 1 uA down to about 15 pA through unit mirrors
+* replica current, 1 uA down to about 7.5 pA through unit mirrors
 XMGB   gb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=4     l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMGN1  gb_1      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2  gb_2      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMGP2  gb_2      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP3  gb_3      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=27 mult=27 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=54 mult=54 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * 1024 chain units with shared diffusions, so each chain device carries
-* about 15 fA, for a lower band edge near 0.2 Hz at 0 C and 27 C. At
-* 70 C the junction sidewalls take it to 0.85 Hz. Half the units sit on
-* each LNA output, source and well, so the replica follows the outputs'
-* own common mode and not VCM. A common-mode offset of 67 mV against VCM
-* gave a chain six times too conductive at fast_hot.
-XMREPP rep_d     vgate    rep_sp    rep_sp   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
-XMREPN rep_d     vgate    rep_sn    rep_sn   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
+* about 7.5 fA, for a lower band edge near 0.08 Hz at 0 C and 27 C. At
+* 70 C the junction sidewalls take it to 0.73 Hz. Half the units sit on
+* each LNA output, so the replica follows the outputs' own common mode
+* and not VCM, which a sample's outputs missed by 67 mV at fast_hot.
+XMREPP rep_d     vgate    rep_sp    OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XMREPN rep_d     vgate    rep_sn    OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
 
 * replica wells to substrate, 12.3 um x 24.5 um each
-XDREPP VSS       rep_sp   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
-XDREPN VSS       rep_sn   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
+XDREPP VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
+XDREPN VSS       OUTN     sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
 
-* 1 MOhm from each output drops under 0.1 mV at the replica current and
-* its well leakage. Without it the solver drags the outputs through the
-* replica while the replica gate is far from its solution, and the reset
-* state fails at tt.
+* The sources take 1 MOhm each, which drops under 0.1 mV at the replica
+* current. Without it the solver drags the outputs through the replica
+* while the replica gate is far from its solution, and the reset state
+* fails at tt.
 XRREPP OUTP      rep_sp   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 
 * 1 pF holds the replica loop's crossover well below the pole of the
-* 2 MOhm gate resistor and the 3.6 pF replica gate
+* 2 MOhm gate resistor and the replica gate. With the replica gate on
+* the outputs that pole rises, so 2 pF more sits on vgate. The loop then
+* crosses near 600 Hz with 80 degrees and 16 dB of gain margin at tt.
 XCREP  rep_d     VSS                sky130_fd_pr__cap_mim_m3_1 w=22.4  l=22.4
+XCGATE vgate     VSS                sky130_fd_pr__cap_mim_m3_1 w=31.7  l=31.7
 
-* The replica needs its gate up to 0.46 V above VCM (fast_hot), so it
+* The replica needs its gate up to 0.46 V above its source (fast_hot), so it
 * can't be diode-connected. Its drain drives a transconductor whose
 * current, mirrored into a resistor, sets the gate.
 XMGA   gamp      rep_d    VSS       VSS      sky130_fd_pr__nfet_01v8     w=4     l=1  ad=1.16  as=1.16  pd=8.58   ps=8.58
