@@ -16,13 +16,15 @@ if $opfailed = 0
   * action potential band
   noise v(outp,outn) vsig dec 40 300 10k
   let ap_uv = 1e6*inoise_total
-  wrdata noise_ap.txt noise1.inoise_spectrum
   echo "ap_uv = $&ap_uv"
+  setplot previous
+  wrdata noise_ap.txt inoise_spectrum
   * local field potential band
   noise v(outp,outn) vsig dec 40 1 300
   let lfp_uv = 1e6*inoise_total
-  wrdata noise_lfp.txt noise3.inoise_spectrum
   echo "lfp_uv = $&lfp_uv"
+  setplot previous
+  wrdata noise_lfp.txt inoise_spectrum
 end
 .endc
 .end

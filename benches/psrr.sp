@@ -21,12 +21,13 @@ if $opfailed = 0
   alter vsig acmag=1
   ac lin 10 100 1k
   let signal = abs(v(outp,outn)/v(sige,bath))
+  set signal_plot = $curplot
   alter vsig acmag=0
   alter vripple acmag=10m
   ac lin 10 100 1k
   let ripple = abs(v(outp,outn))/10m
-  let ripple_uv = 1e6*10m*ripple/ac1.signal
-  let rejection_db = db(ac1.signal) - db(ripple)
+  let ripple_uv = 1e6*10m*ripple/{$signal_plot}.signal
+  let rejection_db = db({$signal_plot}.signal) - db(ripple)
   let psrr_100hz_db = rejection_db[0]
   let psrr_db = rejection_db[9]
   let input_uv = ripple_uv[9]

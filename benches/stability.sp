@@ -79,6 +79,12 @@ let nominal_v = v(nominal)
 set nominal_text = $&nominal_v
 let replica_v = v(xh.xdut.xlna.vgate)
 set replica_text = $&replica_v
+
+* With the chains off at the top of the ramp, an op from the TOhm nodes'
+* nodesets alone does not converge, so the reset state is handed to the
+* held set first.
+.include benches/include/recording_held.ngs
+reset
 set lna_worst = 180
 set lnacm_worst = 180
 foreach fraction 0 0.25 0.4 0.55 0.7 0.85 1

@@ -144,26 +144,29 @@ XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1    
 * 70 C the junction sidewalls take it to 0.73 Hz. Half the units sit on
 * each LNA output, so the replica follows the outputs' own common mode
 * and not VCM, which a sample's outputs missed by 67 mV at fast_hot.
-XMREPP rep_d     vgate    rep_sp    OUTP     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
-XMREPN rep_d     vgate    rep_sn    OUTN     sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XMREPP rep_d     vgate    rep_sp    rep_sp   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
+XMREPN rep_d     vgate    rep_sn    rep_sn   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
 
 * replica wells to substrate, 12.3 um x 24.5 um each
-XDREPP VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
-XDREPN VSS       OUTN     sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
+XDREPP VSS       rep_sp   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
+XDREPN VSS       rep_sn   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
 
-* The sources take 1 MOhm each, which drops under 0.1 mV at the replica
-* current. Without it the solver drags the outputs through the replica
-* while the replica gate is far from its solution, and the reset state
-* fails at tt.
+* Source and well take 1 MOhm from each output, which drops under 0.1 mV
+* at the replica current and its well leakage. Without it the solver
+* drags the outputs through the replica while the replica gate is far
+* from its solution, and the reset state fails at tt. It also keeps the
+* replica gate's capacitance off the LNA loop, whose margin fell to 58
+* degrees at fast_hot with the wells on the outputs.
 XRREPP OUTP      rep_sp   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 
 * 1 pF holds the replica loop's crossover well below the pole of the
 * 2 MOhm gate resistor and the replica gate. With the replica gate on
-* the outputs that pole rises, so 2 pF more sits on vgate. The loop then
-* crosses near 600 Hz with 80 degrees and 16 dB of gain margin at tt.
+* the outputs that pole rises and brings a second crossing near 200 kHz,
+* so 6 pF more sits on vgate. The loop then crosses near 600 Hz with
+* 80 degrees and about 15 dB of gain margin at tt.
 XCREP  rep_d     VSS                sky130_fd_pr__cap_mim_m3_1 w=22.4  l=22.4
-XCGATE vgate     VSS                sky130_fd_pr__cap_mim_m3_1 w=31.7  l=31.7
+XCGATE vgate     VSS                sky130_fd_pr__cap_mim_m3_1 w=54.8  l=54.8
 
 * The replica needs its gate up to 0.46 V above its source (fast_hot), so it
 * can't be diode-connected. Its drain drives a transconductor whose

@@ -655,10 +655,13 @@ below that of a chain device at 70 C.
 
 A weakly inverted device at zero drain-source voltage has a resistance
 of Ut over its forward current, so the chain resistance is set by a
-current. The gate driver makes a 15 pA replica current from IB through
-unit mirrors and passes it through 1024 units of the chain device, whose
-source and well are on VCM. A transconductor and a 2 MOhm res_high_po
-set the replica's gate, and that node stays biased in every state. The
+current. The gate driver makes a replica current of about 7.5 pA at tt
+from IB through unit mirrors and passes it through 1024 units of the
+chain device, 512 on each LNA output. Each half's sources and well
+reach its output through 1 MOhm of res_high_po, so the replica follows
+the outputs' own common mode, as the chains do, and not VCM. A
+transconductor and a 2 MOhm res_high_po set the replica's gate, which
+carries 6 pF of MIM and stays biased in every state. The
 chain gates follow it through a current-limited switch into 0.58 pF,
 which gives a ramp of about 140 us, and an nfet of their own pulls them
 to VSS while VMOSR is low. The ramp sets the release pedestal, the

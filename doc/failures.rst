@@ -512,15 +512,86 @@ the nominal run and ten samples a corner.
        sample), and without the 1 MOhm resistors the nominal tt and
        slow_cold runs failed too. Reverted.
 
-The row needs the LNA's common-mode offset cut, or a replica on the
-outputs that converges in every sample.
+The attempts below were run on the operating-point path of commit
+b07c875 (recording.ngs), at gain 5 over the nominal run and ten samples
+a corner. The baseline circuit there read 0.70 Hz to 1.39 Hz at
+fast_hot (nominal 0.84 Hz), and at tt samples 2, 9 and 10 printed no
+figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Failure
-     - Cause
-     - Fix
+   * - Attempt
+     - Change
+     - Result
+   * - 4
+     - Attempt 3 without its resistors: 512 replica units a side with
+       source and well on each output.
+     - fast_hot 0.79 Hz to 1.00 Hz with every run printing (nominal
+       0.88 Hz, sample 3 1.00 Hz), but no tt run printed: every one
+       reached the transient fallback on its way to the recording
+       state.
+   * - 5
+     - Attempt 4 with the op path started from the reset state at every
+       node of the channel outside the VGA core (nodesets of 0 V until
+       the reset state is known).
+     - 2 of 12 tt runs printed. The 0 V nodesets sent the reset state
+       itself to the transient fallback in samples 2 and 3.
+   * - 6
+     - Attempt 5 with each nodeset on a node of its own, linked to its
+       channel node through 1 Ohm only after the reset state.
+     - 4 of 12 tt runs printed, and the reset state still failed in
+       sample 3.
+   * - 7
+     - Attempt 6 with the 1 MOhm source resistors of attempt 3.
+     - The reset state solved in every tt run, 7 of 12 printed. The same
+       resistors on the path of commit b07c875 alone printed none.
+   * - 8
+     - Attempt 7 with the VGA core's named nets in the nodesets too.
+     - Every run printed at every corner: fast_hot 0.79 Hz to 1.00 Hz
+       (sample 3), tt 0.087 Hz to 0.19 Hz, slow_cold 0.065 Hz to
+       0.15 Hz.
+   * - 9
+     - Attempt 8 with half the replica current (XMGN3 at 54 units).
+     - fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt up to 0.097 Hz,
+       slow_cold up to 0.076 Hz, every run printing. The replica loop,
+       broken at the gate of XMGA, kept 80 degrees at 670 Hz but only
+       3 dB of gain margin near 200 kHz at tt, against about 16 dB in
+       the baseline.
+   * - 10
+     - Attempt 9 with the replica wells on the outputs (sources through
+       the 1 MOhm) and 2 pF of MIM on vgate.
+     - Kept. fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz
+       to 0.097 Hz (nominal 0.077 Hz), slow_cold 0.033 Hz to 0.076 Hz
+       (nominal 0.059 Hz). No run reached the transient fallback, and
+       op_agree_mv stayed within 0.79 mV. The replica loop crosses near
+       600 Hz with 80 degrees and about 16 dB of gain margin at tt.
+
+The replica's gate-to-bulk capacitance on the outputs raised the pole
+of the replica gate and brought a hump of loop gain near 100 kHz to
+300 kHz. Each measure below was tried alone on the loop of attempt 9 at
+tt: 100 kOhm source resistors gave 9 dB of gain margin, the wells on the
+outputs 10 dB, 2 pF on rep_d instead of 1 pF 8 dB, and the wells on the
+outputs with 2 pF on vgate 16 dB. A drain junction on the replica of
+three times the unit's on attempt 8, meant to take the replica current
+at 70 C only, took the nominal fast_hot chain from 11 TOhm to 390 TOhm,
+because the
+chain current is then the small difference of the reference and the
+junction current. It was not adopted.
+
+The spread that remains at fast_hot follows the chain and replica
+devices' own mismatch and the mirror ratio, not the common mode: sample
+3 reads a chain of 20.4 TOhm against 27.4 TOhm nominal. At tt, samples
+2, 9 and 10 of the baseline fail in the solver, not the circuit. In
+sample 2 the outputs sit 1.5 mV above VCM in the reset state. From the
+TOhm nodes alone Newton diverges on the way to the recording state, and
+the 10 us fallback leaves the chain gates near VSS (chain_tohm 3E-5),
+so the inputs end 0.19 V off their output common mode. A dc sweep in this channel does not continue from one
+point to the next, even over 1 uV of a source that drives nothing. The
+CMFB replica branch (XMRIN to XMRT) alone shows it under the sign-off's
+HSPICE compatibility mode and not without it, and XMRIN, XMRC or XMRT
+replaced by a source removes it.
+
    * - A narrow replica at a quarter of the current put the chain gates
        at VDD in one sample.
      - Its drain leakage (3.9 pA at fast_hot) starved it.
@@ -534,6 +605,17 @@ outputs that converges in every sample.
        transient fallback at tt, and model_gain printed no figure.
      - The larger units slowed the gate driver's settling in the solver.
      - Back to units of 4 um2.
+   * - Nodesets inside an .if block, enabled by alterparam after the
+       reset state, stopped ngspice with "Cannot compute substitute".
+     - With an .if block in the deck ngspice reported the kit's own
+       parameters (rrdl and others) as undefined.
+     - Nodesets on nodes of their own, linked through 1 Ohm.
+   * - The noise deck stopped on a missing vector once the recording
+       path had three operating points.
+     - It read the noise plots by number (noise1, noise3), and ngspice
+       numbered them noise3 and noise4 after three operating points.
+     - The spectrum is taken from the plot before the integrated one,
+       and the supply rejection deck names its first ac plot.
 
 6.4 Release pedestal and trimmed offset
 ----------------------------------------------------------------

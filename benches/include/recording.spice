@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------
 * recording.spice    Nodesets of the recording operating point
 * ----------------------------------------------------------------------
-* recording.ngs writes the reset state into these parameters. Until then
-* the TOhm nodes hold the common mode.
+* recording.ngs and recording_held.ngs write the reset state into these
+* parameters. Until then the TOhm nodes hold the common mode and the
+* held set is not linked.
 .csparam recording_vmosr = {vmosr_level}
 
 * ----------------------------------------------------------------------
@@ -24,9 +25,10 @@
 * ----------------------------------------------------------------------
 * Held set
 * ----------------------------------------------------------------------
-* Every node of the channel outside the VGA core, whose node names follow
-* its extraction. The chain gates take the replica gate of the reset
-* state, which they follow while recording.
+* Every node of the channel outside the VGA core, and the VGA core's
+* named nets, whose other nodes are named by its extraction. The chain
+* gates take the replica gate of the reset state, which they follow
+* while recording.
 * bench nets
 .param ns_ibias         = 0
 .param ns_elp           = 0
