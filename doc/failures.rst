@@ -561,18 +561,26 @@ figure.
    * - 10
      - Attempt 9 with the replica wells on the outputs (sources through
        the 1 MOhm) and 2 pF of MIM on vgate.
+     - The same band edges, and the replica loop kept about 16 dB of
+       gain margin at tt, but the LNA differential loop fell to 57.7
+       degrees at fast_hot (gain 5, chain gates at a quarter of the
+       replica gate), against 60 for pm_lna. Not kept.
+   * - 11
+     - Attempt 9 with 6 pF of MIM on vgate, source and well still
+       behind the 1 MOhm.
      - Kept. fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz
        to 0.097 Hz (nominal 0.077 Hz), slow_cold 0.033 Hz to 0.076 Hz
        (nominal 0.059 Hz). No run reached the transient fallback, and
-       op_agree_mv stayed within 0.79 mV. The replica loop crosses near
-       600 Hz with 80 degrees and about 16 dB of gain margin at tt.
+       op_agree_mv stayed within 0.50 mV. pm_lna reads 62.2 degrees at
+       worst at fast_hot and 71.7 at tt.
 
 The replica's gate-to-bulk capacitance on the outputs raised the pole
 of the replica gate and brought a hump of loop gain near 100 kHz to
-300 kHz. Each measure below was tried alone on the loop of attempt 9 at
-tt: 100 kOhm source resistors gave 9 dB of gain margin, the wells on the
-outputs 10 dB, 2 pF on rep_d instead of 1 pF 8 dB, and the wells on the
-outputs with 2 pF on vgate 16 dB. A drain junction on the replica of
+300 kHz. Each measure below was tried on the loop of attempt 9 at tt:
+100 kOhm source resistors gave 9 dB of gain margin, the wells on the
+outputs 10 dB, 2 pF on rep_d instead of 1 pF 8 dB, 2 pF, 4 pF and 6 pF
+on vgate 9 dB, 13 dB and 15 dB, and the wells on the outputs with 2 pF
+on vgate 16 dB. A drain junction on the replica of
 three times the unit's on attempt 8, meant to take the replica current
 at 70 C only, took the nominal fast_hot chain from 11 TOhm to 390 TOhm,
 because the

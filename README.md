@@ -71,10 +71,9 @@ the recovery from a stimulus artefact with blanking (blanking), with the
 rejection of the bench electrode's common mode and the release pedestal
 printed beside cmrr and offset_trim. thd_gain misses at code 0 at tt and
 at codes 0 and 1 at fast_hot, where the LNA's cascode leaves saturation
-at the swing peak, psrr reads about 44 dB with the input pair's wells on
-VDD, and band_low_mismatch reads 1.39 Hz in one fast_hot sample, with 11
-of its 30 samples printing no figure. These three rows stand in
-`signoff/pending` with their attempts (Annec design failures, section 6),
+at the swing peak, and psrr reads about 44 dB with the input pair's
+wells on VDD. These two rows stand in `signoff/pending` with their
+attempts (Annec design failures, section 6),
 so the channel's run ends in SIGNOFF OPEN, and the drawn VGA's in
 SIGNOFF PASS. The datasheet (Annec recording channel, section 4) gives
 the minimum, typical and maximum of each row at each corner, and the time
