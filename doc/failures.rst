@@ -624,6 +624,20 @@ replaced by a source removes it.
        numbered them noise3 and noise4 after three operating points.
      - The spectrum is taken from the plot before the integrated one,
        and the supply rejection deck names its first ac plot.
+   * - cmrr sample 7 at tt failed the agreement of the two paths by
+       1.18 mV at the VGA output (0.017 mV at the LNA outputs) with
+       half the replica current.
+     - At reltol 1e-4 Newton stops up to 37 uV apart across the OTA
+       inputs on a chain of 50 TOhm, which gain 5 makes 1.2 mV.
+     - Both paths at reltol 1e-5 (0.20 mV on that sample), the rest of
+       the deck at 1e-4 as before.
+   * - The model bench's channel deck found no operating point once the
+       replica sat on the outputs.
+     - It solved the recording state by a plain op and a second solve by
+       source stepping, which the channel benches had left for the
+       recording path.
+     - The channel and loop decks of the model bench start with the
+       recording path.
 
 6.4 Release pedestal and trimmed offset
 ----------------------------------------------------------------

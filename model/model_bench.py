@@ -47,9 +47,8 @@ def channel_deck(out):
 {BENCH_LINE}
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
-.include benches/include/opagree.ngs
 if $opfailed = 0
   alter vsig acmag=1
   ac dec 20 10m 1meg
@@ -99,7 +98,7 @@ ibn_lna   0 xh.xdut.xlna.inn_gate_brk dc 0 ac 0 180
 
 .control
 set num_threads=1
-op
+.include benches/include/recording.ngs
 .include benches/include/opcheck.ngs
 if $opfailed = 0
   alter vbp_lna acmag=1
