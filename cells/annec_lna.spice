@@ -140,10 +140,10 @@ XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1    
 XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * 1024 chain units with shared diffusions, so each chain device carries
-* about 7.5 fA, for a lower band edge near 0.08 Hz at 0 C and 27 C. At
-* 70 C the junction sidewalls take it to 0.73 Hz. Half the units sit on
-* each LNA output, so the replica follows the outputs' own common mode
-* and not VCM, which a sample's outputs missed by 67 mV at fast_hot.
+* about 7.5 fA, for a lower band edge near 0.06 Hz at 0 C and 0.08 Hz at
+* 27 C. At 70 C the junction sidewalls take it to 0.73 Hz. Half the units
+* sit on each LNA output, so the replica follows the outputs' own common
+* mode and not VCM, which a sample's outputs missed by 67 mV at fast_hot.
 XMREPP rep_d     vgate    rep_sp    rep_sp   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
 XMREPN rep_d     vgate    rep_sn    rep_sn   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71
 
@@ -162,8 +162,8 @@ XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 
 * 1 pF holds the replica loop's crossover well below the pole of the
 * 2 MOhm gate resistor and the replica gate. With the replica gate on
-* the outputs that pole rises and brings a second crossing near 200 kHz,
-* so 6 pF more sits on vgate. The loop then crosses near 600 Hz with
+* the outputs that pole rises and the gain comes back near 200 kHz, so
+* 6 pF more sits on vgate. The loop then crosses near 600 Hz with
 * 80 degrees and about 15 dB of gain margin at tt.
 XCREP  rep_d     VSS                sky130_fd_pr__cap_mim_m3_1 w=22.4  l=22.4
 XCGATE vgate     VSS                sky130_fd_pr__cap_mim_m3_1 w=54.8  l=54.8

@@ -629,10 +629,10 @@ replaced by a source removes it.
        half the replica current.
      - At reltol 1e-4 Newton stops up to 37 uV apart across the OTA
        inputs on a chain of 50 TOhm, which gain 5 makes 1.2 mV.
-     - Both paths at reltol 3e-5 (0.13 mV on that sample), the reset
-       state and the rest of the deck at 1e-4 as before. At 1e-5 the
-       reset state and then both paths at slow_cold fell to the
-       transient fallback.
+     - Open. Both paths at reltol 3e-5 gave 0.13 mV on that sample, but
+       then 3 of the first 5 slow_cold passband samples fell to the
+       transient fallback, and at 1e-5 the reset state and both paths
+       at slow_cold did. reltol stays at 1e-4.
    * - The model bench's channel deck found no operating point once the
        replica sat on the outputs.
      - It solved the recording state by a plain op and a second solve by
