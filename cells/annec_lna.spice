@@ -130,18 +130,18 @@ XDWP   VSS       OUTP     sky130_fd_pr__model__parasitic__diode_pd2nw area=15.4 
 * Pseudo-resistor gate driver
 * ----------------------------------------------------------------------
 
-* replica current, 1 uA down to about 7.5 pA through unit mirrors
+* replica current, 1 uA down to about 10 pA through unit mirrors
 XMGB   gb_1      IB       VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=4     l=4  ad=1.16  as=1.16  pd=8.58   ps=8.58
 XMGN1  gb_1      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2  gb_2      gb_1     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMGP2  gb_2      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGP3  gb_3      gb_2     VDD       VDD      sky130_fd_pr__pfet_01v8_lvt w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
-XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=54 mult=54 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN3  gb_3      gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN4  rep_d     gb_3     VSS       VSS      sky130_fd_pr__nfet_01v8     w=1     l=4  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * 1024 chain units with shared diffusions, so each chain device carries
-* about 7.5 fA, for a lower band edge near 0.06 Hz at 0 C and 0.08 Hz at
-* 27 C. At 70 C the junction sidewalls take it to 0.73 Hz. Half the units
+* about 10 fA, for a lower band edge near 0.08 Hz at 0 C and 0.10 Hz at
+* 27 C. At 70 C the junction sidewalls take it to 0.79 Hz. Half the units
 * sit on each LNA output, so the replica follows the outputs' own common
 * mode and not VCM, which a sample's outputs missed by 67 mV at fast_hot.
 XMREPP rep_d     vgate    rep_sp    rep_sp   sky130_fd_pr__pfet_01v8_lvt w=0.42  l=1 m=512 mult=512 ad=0.061 as=0.061 pd=0.71 ps=0.71

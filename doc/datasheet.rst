@@ -655,7 +655,7 @@ below that of a chain device at 70 C.
 
 A weakly inverted device at zero drain-source voltage has a resistance
 of Ut over its forward current, so the chain resistance is set by a
-current. The gate driver makes a replica current of about 7.5 pA at tt
+current. The gate driver makes a replica current of about 10 pA at tt
 from IB through unit mirrors and passes it through 1024 units of the
 chain device, 512 on each LNA output. Each half's sources and well
 reach its output through 1 MOhm of res_high_po, so the replica follows

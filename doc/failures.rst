@@ -568,11 +568,19 @@ figure.
    * - 11
      - Attempt 9 with 6 pF of MIM on vgate, source and well still
        behind the 1 MOhm.
-     - Kept. fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz
-       to 0.097 Hz (nominal 0.077 Hz), slow_cold 0.033 Hz to 0.076 Hz
-       (nominal 0.059 Hz). No run reached the transient fallback, and
-       op_agree_mv stayed within 0.50 mV. pm_lna reads 62.2 degrees at
-       worst at fast_hot and 71.7 at tt.
+     - fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz to
+       0.097 Hz, slow_cold 0.033 Hz to 0.076 Hz, every run printing and
+       op_agree_mv within 0.50 mV. pm_lna 62.2 degrees at worst at
+       fast_hot and 71.7 at tt. But cmrr sample 7 at tt failed the
+       agreement of the two paths by 1.18 mV (see below). Not kept.
+   * - 12
+     - Attempt 11 with XMGN3 at 40 units, the replica current 0.68 of
+       the baseline's.
+     - Kept. fast_hot 0.71 Hz to 0.88 Hz (nominal 0.79 Hz), tt 0.061 Hz
+       to 0.13 Hz (nominal 0.10 Hz), slow_cold 0.044 Hz to 0.10 Hz
+       (nominal 0.080 Hz). No run reached the transient fallback, and
+       op_agree_mv stayed within 0.54 mV. Every cmrr sample at tt
+       printed, op_agree_mv within 0.29 mV.
 
 The replica's gate-to-bulk capacitance on the outputs raised the pole
 of the replica gate and brought a hump of loop gain near 100 kHz to
@@ -589,7 +597,7 @@ junction current. It was not adopted.
 
 The spread that remains at fast_hot follows the chain and replica
 devices' own mismatch and the mirror ratio, not the common mode: sample
-3 reads a chain of 20.4 TOhm against 27.4 TOhm nominal. At tt, samples
+3 reads a chain of 13.6 TOhm against 17.9 TOhm nominal. At tt, samples
 2, 9 and 10 of the baseline fail in the solver, not the circuit. In
 sample 2 the outputs sit 1.5 mV above VCM in the reset state. From the
 TOhm nodes alone Newton diverges on the way to the recording state, and
@@ -626,13 +634,15 @@ replaced by a source removes it.
        and the supply rejection deck names its first ac plot.
    * - cmrr sample 7 at tt failed the agreement of the two paths by
        1.18 mV at the VGA output (0.017 mV at the LNA outputs) with
-       half the replica current.
+       half the replica current (attempt 11).
      - At reltol 1e-4 Newton stops up to 37 uV apart across the OTA
        inputs on a chain of 50 TOhm, which gain 5 makes 1.2 mV.
-     - Open. Both paths at reltol 3e-5 gave 0.13 mV on that sample, but
-       then 3 of the first 5 slow_cold passband samples fell to the
-       transient fallback, and at 1e-5 the reset state and both paths
-       at slow_cold did. reltol stays at 1e-4.
+     - Both paths at reltol 3e-5 gave 0.13 mV on that sample, but then
+       3 of the first 5 slow_cold passband samples fell to the transient
+       fallback, and at 1e-5 the reset state and both paths at slow_cold
+       did. reltol stays at 1e-4, and the replica current was raised to
+       0.68 of the baseline's (attempt 12), which took the chain of that
+       sample from 52 TOhm to 38 TOhm and its agreement to 0.26 mV.
    * - The model bench's channel deck found no operating point once the
        replica sat on the outputs.
      - It solved the recording state by a plain op and a second solve by
