@@ -163,8 +163,8 @@ XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
 * 1 pF holds the replica loop's crossover well below the pole of the
 * 2 MOhm gate resistor and the replica gate. With the replica gate on
 * the outputs that pole rises and the gain comes back near 200 kHz, so
-* 6 pF more sits on vgate. The loop then crosses near 600 Hz with
-* 80 degrees and about 15 dB of gain margin at tt.
+* 6 pF more sits on vgate. The loop then crosses at 0.7 kHz to 1 kHz
+* with 75 degrees or more and at least 12 dB of gain margin.
 XCREP  rep_d     VSS                sky130_fd_pr__cap_mim_m3_1 w=22.4  l=22.4
 XCGATE vgate     VSS                sky130_fd_pr__cap_mim_m3_1 w=54.8  l=54.8
 

@@ -580,7 +580,11 @@ figure.
        to 0.13 Hz (nominal 0.10 Hz), slow_cold 0.044 Hz to 0.10 Hz
        (nominal 0.080 Hz). No run reached the transient fallback, and
        op_agree_mv stayed within 0.54 mV. Every cmrr sample at tt
-       printed, op_agree_mv within 0.29 mV.
+       printed, op_agree_mv within 0.29 mV. pm_lna 62.0 degrees at worst
+       at fast_hot (72.7 in the baseline, chain gates at 0.55 of the
+       replica gate), 71.8 at tt and 73.9 at slow_cold. The replica loop
+       crosses at 0.73 kHz to 0.98 kHz with 74.5 to 78.7 degrees and
+       12.1 dB (fast_hot) to 18.3 dB (slow_cold) of gain margin.
 
 The replica's gate-to-bulk capacitance on the outputs raised the pole
 of the replica gate and brought a hump of loop gain near 100 kHz to
@@ -594,6 +598,11 @@ at 70 C only, took the nominal fast_hot chain from 11 TOhm to 390 TOhm,
 because the
 chain current is then the small difference of the reference and the
 junction current. It was not adopted.
+
+The replica behind its 1 MOhm still loads each output with about
+1.7 pF through the resistor, and pm_lna at fast_hot lost about 11
+degrees to it. Larger resistors, which would move that corner below
+the LNA loop's crossover, were not tried.
 
 The spread that remains at fast_hot follows the chain and replica
 devices' own mismatch and the mirror ratio, not the common mode: sample
