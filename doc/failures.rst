@@ -570,7 +570,7 @@ figure.
        behind the 1 MOhm.
      - fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz to
        0.097 Hz, slow_cold 0.033 Hz to 0.076 Hz, every run printing and
-       op_agree_mv within 0.50 mV. pm_lna 62.2 degrees at worst at
+       op_agree_mv within 0.51 mV. pm_lna 62.2 degrees at worst at
        fast_hot and 71.7 at tt. But cmrr sample 7 at tt failed the
        agreement of the two paths by 1.18 mV (see below). Not kept.
    * - 12
@@ -592,17 +592,20 @@ of the replica gate and brought a hump of loop gain near 100 kHz to
 100 kOhm source resistors gave 9 dB of gain margin, the wells on the
 outputs 10 dB, 2 pF on rep_d instead of 1 pF 8 dB, 2 pF, 4 pF and 6 pF
 on vgate 9 dB, 13 dB and 15 dB, and the wells on the outputs with 2 pF
-on vgate 16 dB. A drain junction on the replica of
-three times the unit's on attempt 8, meant to take the replica current
-at 70 C only, took the nominal fast_hot chain from 11 TOhm to 390 TOhm,
-because the
+on vgate 16 dB. A drain junction on the replica of three times the
+unit's on attempt 8, meant to take the replica current at 70 C only,
+took the nominal fast_hot chain from 11 TOhm to 390 TOhm, because the
 chain current is then the small difference of the reference and the
 junction current. It was not adopted.
 
-The replica behind its 1 MOhm still loads each output with about
-1.7 pF through the resistor, and pm_lna at fast_hot lost about 11
-degrees to it. Larger resistors, which would move that corner below
-the LNA loop's crossover, were not tried.
+With attempt 12 the row is met at every corner on the passband bench,
+every sample printing, and it has left signoff/pending. The full
+sign-off run of this circuit was not made. The replica behind its
+1 MOhm still hangs half its gate capacitance, near 1.8 pF, on each
+output through the resistor, which is the likely cause of the 11
+degrees that pm_lna lost at fast_hot. No run isolated it, and larger
+resistors, which would move that corner below the LNA loop's
+crossover, were not tried.
 
 The spread that remains at fast_hot follows the chain and replica
 devices' own mismatch and the mirror ratio, not the common mode: sample
