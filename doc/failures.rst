@@ -603,9 +603,10 @@ every sample printing, and it has left signoff/pending. The full
 sign-off run of this circuit was not made. The replica behind its
 1 MOhm still hangs half its gate capacitance, near 1.8 pF, on each
 output through the resistor, which is the likely cause of the 11
-degrees that pm_lna lost at fast_hot. No run isolated it, and larger
-resistors, which would move that corner below the LNA loop's
-crossover, were not tried.
+degrees that pm_lna lost at fast_hot. With 4 MOhm resistors the
+stability bench read 67.0 degrees at fast_hot and gain 2, against 62.0
+with 1 MOhm and 72.7 in the baseline. That was one run, no other bench
+was run with them, and they were not kept.
 
 The spread that remains at fast_hot follows the chain and replica
 devices' own mismatch and the mirror ratio, not the common mode: sample
