@@ -151,14 +151,14 @@ XMREPN rep_d     vgate    rep_sn    rep_sn   sky130_fd_pr__pfet_01v8_lvt w=0.42 
 XDREPP VSS       rep_sp   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
 XDREPN VSS       rep_sn   sky130_fd_pr__model__parasitic__diode_pd2nw area=300  perim=74
 
-* Source and well take 1 MOhm from each output, which drops under 0.1 mV
-* at the replica current and its well leakage. Without it the solver
-* drags the outputs through the replica while the replica gate is far
-* from its solution, and the reset state fails at tt. It also keeps the
-* replica gate's capacitance off the LNA loop, whose margin fell to 58
-* degrees at fast_hot with the wells on the outputs.
-XRREPP OUTP      rep_sp   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
-XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=1000
+* Source and well take 4 MOhm from each output. Without a resistor the
+* solver drags the outputs through the replica while the replica gate is
+* far from its solution, and the reset state fails at tt. The resistor
+* also keeps half the replica gate's capacitance off each output at the
+* LNA loop's crossover: pm_lna at fast_hot read 58 degrees with the
+* wells on the outputs, 62 through 1 MOhm and 67 through 4 MOhm.
+XRREPP OUTP      rep_sp   VSS       sky130_fd_pr__res_high_po  w=0.35  l=4000
+XRREPN OUTN      rep_sn   VSS       sky130_fd_pr__res_high_po  w=0.35  l=4000
 
 * 1 pF holds the replica loop's crossover well below the pole of the
 * 2 MOhm gate resistor and the replica gate. With the replica gate on

@@ -658,7 +658,7 @@ of Ut over its forward current, so the chain resistance is set by a
 current. The gate driver makes a replica current of about 10 pA at tt
 from IB through unit mirrors and passes it through 1024 units of the
 chain device, 512 on each LNA output. Each half's sources and well
-reach its output through 1 MOhm of res_high_po, so the replica follows
+reach its output through 4 MOhm of res_high_po, so the replica follows
 the outputs' own common mode, as the chains do, and not VCM. A
 transconductor and a 2 MOhm res_high_po set the replica's gate, which
 carries 6 pF of MIM and stays biased in every state. The
