@@ -512,15 +512,115 @@ the nominal run and ten samples a corner.
        sample), and without the 1 MOhm resistors the nominal tt and
        slow_cold runs failed too. Reverted.
 
-The row needs the LNA's common-mode offset cut, or a replica on the
-outputs that converges in every sample.
+The attempts below were run on the operating-point path of commit
+b07c875 (recording.ngs), at gain 5 over the nominal run and ten samples
+a corner. The baseline circuit there read 0.70 Hz to 1.39 Hz at
+fast_hot (nominal 0.84 Hz), and at tt samples 2, 9 and 10 printed no
+figure.
 
 .. list-table::
    :header-rows: 1
 
-   * - Failure
-     - Cause
-     - Fix
+   * - Attempt
+     - Change
+     - Result
+   * - 4
+     - Attempt 3 without its resistors: 512 replica units a side with
+       source and well on each output.
+     - fast_hot 0.79 Hz to 1.00 Hz with every run printing (nominal
+       0.88 Hz, sample 3 1.00 Hz), but no tt run printed: every one
+       reached the transient fallback on its way to the recording
+       state.
+   * - 5
+     - Attempt 4 with the op path started from the reset state at every
+       node of the channel outside the VGA core (nodesets of 0 V until
+       the reset state is known).
+     - 2 of 12 tt runs printed. The 0 V nodesets sent the reset state
+       itself to the transient fallback in samples 2 and 3.
+   * - 6
+     - Attempt 5 with each nodeset on a node of its own, linked to its
+       channel node through 1 Ohm only after the reset state.
+     - 4 of 12 tt runs printed, and the reset state still failed in
+       sample 3.
+   * - 7
+     - Attempt 6 with the 1 MOhm source resistors of attempt 3.
+     - The reset state solved in every tt run, 7 of 12 printed. The same
+       resistors on the path of commit b07c875 alone printed none.
+   * - 8
+     - Attempt 7 with the VGA core's named nets in the nodesets too.
+     - Every run printed at every corner: fast_hot 0.79 Hz to 1.00 Hz
+       (sample 3), tt 0.087 Hz to 0.19 Hz, slow_cold 0.065 Hz to
+       0.15 Hz.
+   * - 9
+     - Attempt 8 with half the replica current (XMGN3 at 54 units).
+     - fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt up to 0.097 Hz,
+       slow_cold up to 0.076 Hz, every run printing. The replica loop,
+       broken at the gate of XMGA, kept 80 degrees at 670 Hz but only
+       3 dB of gain margin near 200 kHz at tt, against about 16 dB in
+       the baseline.
+   * - 10
+     - Attempt 9 with the replica wells on the outputs (sources through
+       the 1 MOhm) and 2 pF of MIM on vgate.
+     - The same band edges, and the replica loop kept about 16 dB of
+       gain margin at tt, but the LNA differential loop fell to 57.7
+       degrees at fast_hot (gain 5, chain gates at a quarter of the
+       replica gate), against 60 for pm_lna. Not kept.
+   * - 11
+     - Attempt 9 with 6 pF of MIM on vgate, source and well still
+       behind the 1 MOhm.
+     - fast_hot 0.66 Hz to 0.80 Hz (nominal 0.73 Hz), tt 0.048 Hz to
+       0.097 Hz, slow_cold 0.033 Hz to 0.076 Hz, every run printing and
+       op_agree_mv within 0.51 mV. pm_lna 62.2 degrees at worst at
+       fast_hot and 71.7 at tt. But cmrr sample 7 at tt failed the
+       agreement of the two paths by 1.18 mV (see below). Not kept.
+   * - 12
+     - Attempt 11 with XMGN3 at 40 units, the replica current 0.68 of
+       the baseline's.
+     - Kept. fast_hot 0.71 Hz to 0.88 Hz (nominal 0.79 Hz), tt 0.061 Hz
+       to 0.13 Hz (nominal 0.10 Hz), slow_cold 0.044 Hz to 0.10 Hz
+       (nominal 0.080 Hz). No run reached the transient fallback, and
+       op_agree_mv stayed within 0.54 mV. Every cmrr sample at tt
+       printed, op_agree_mv within 0.29 mV. pm_lna 62.0 degrees at worst
+       at fast_hot (72.7 in the baseline, chain gates at 0.55 of the
+       replica gate), 71.8 at tt and 73.9 at slow_cold. The replica loop
+       crosses at 0.73 kHz to 0.98 kHz with 74.5 to 78.7 degrees and
+       12.1 dB (fast_hot) to 18.3 dB (slow_cold) of gain margin.
+
+The replica's gate-to-bulk capacitance on the outputs raised the pole
+of the replica gate and brought a hump of loop gain near 100 kHz to
+300 kHz. Each measure below was tried on the loop of attempt 9 at tt:
+100 kOhm source resistors gave 9 dB of gain margin, the wells on the
+outputs 10 dB, 2 pF on rep_d instead of 1 pF 8 dB, 2 pF, 4 pF and 6 pF
+on vgate 9 dB, 13 dB and 15 dB, and the wells on the outputs with 2 pF
+on vgate 16 dB. A drain junction on the replica of three times the
+unit's on attempt 8, meant to take the replica current at 70 C only,
+took the nominal fast_hot chain from 11 TOhm to 390 TOhm, because the
+chain current is then the small difference of the reference and the
+junction current. It was not adopted.
+
+With attempt 12 the row is met at every corner on the passband bench,
+every sample printing, and it has left signoff/pending. The full
+sign-off run of this circuit was not made. The replica behind its
+1 MOhm still hangs half its gate capacitance, near 1.8 pF, on each
+output through the resistor, which is the likely cause of the 11
+degrees that pm_lna lost at fast_hot. With 4 MOhm resistors the
+stability bench read 67.0 degrees at fast_hot and gain 2, against 62.0
+with 1 MOhm and 72.7 in the baseline. That was one run, no other bench
+was run with them, and they were not kept.
+
+The spread that remains at fast_hot follows the chain and replica
+devices' own mismatch and the mirror ratio, not the common mode: sample
+3 reads a chain of 13.6 TOhm against 17.9 TOhm nominal. At tt, samples
+2, 9 and 10 of the baseline fail in the solver, not the circuit. In
+sample 2 the outputs sit 1.5 mV above VCM in the reset state. From the
+TOhm nodes alone Newton diverges on the way to the recording state, and
+the 10 us fallback leaves the chain gates near VSS (chain_tohm 3E-5),
+so the inputs end 0.19 V off their output common mode. A dc sweep in this channel does not continue from one
+point to the next, even over 1 uV of a source that drives nothing. The
+CMFB replica branch (XMRIN to XMRT) alone shows it under the sign-off's
+HSPICE compatibility mode and not without it, and XMRIN, XMRC or XMRT
+replaced by a source removes it.
+
    * - A narrow replica at a quarter of the current put the chain gates
        at VDD in one sample.
      - Its drain leakage (3.9 pA at fast_hot) starved it.
@@ -534,6 +634,35 @@ outputs that converges in every sample.
        transient fallback at tt, and model_gain printed no figure.
      - The larger units slowed the gate driver's settling in the solver.
      - Back to units of 4 um2.
+   * - Nodesets inside an .if block, enabled by alterparam after the
+       reset state, stopped ngspice with "Cannot compute substitute".
+     - With an .if block in the deck ngspice reported the kit's own
+       parameters (rrdl and others) as undefined.
+     - Nodesets on nodes of their own, linked through 1 Ohm.
+   * - The noise deck stopped on a missing vector once the recording
+       path had three operating points.
+     - It read the noise plots by number (noise1, noise3), and ngspice
+       numbered them noise3 and noise4 after three operating points.
+     - The spectrum is taken from the plot before the integrated one,
+       and the supply rejection deck names its first ac plot.
+   * - cmrr sample 7 at tt failed the agreement of the two paths by
+       1.18 mV at the VGA output (0.017 mV at the LNA outputs) with
+       half the replica current (attempt 11).
+     - At reltol 1e-4 Newton stops up to 37 uV apart across the OTA
+       inputs on a chain of 50 TOhm, which gain 5 makes 1.2 mV.
+     - Both paths at reltol 3e-5 gave 0.13 mV on that sample, but then
+       3 of the first 5 slow_cold passband samples fell to the transient
+       fallback, and at 1e-5 the reset state and both paths at slow_cold
+       did. reltol stays at 1e-4, and the replica current was raised to
+       0.68 of the baseline's (attempt 12), which took the chain of that
+       sample from 52 TOhm to 38 TOhm and its agreement to 0.26 mV.
+   * - The model bench's channel deck found no operating point once the
+       replica sat on the outputs.
+     - It solved the recording state by a plain op and a second solve by
+       source stepping, which the channel benches had left for the
+       recording path.
+     - The channel and loop decks of the model bench start with the
+       recording path.
 
 6.4 Release pedestal and trimmed offset
 ----------------------------------------------------------------
@@ -688,6 +817,15 @@ the same step converges. The three tt samples are pending.
        17,669, the same trim (code 31, 9.14 mV), but only 5 % less CPU,
        because two thirds of the timepoints sit in the comparator's
        decisions, with steps down to 20 ps.
+   * - The gated sine clock in the function and spike benches, whose
+       transients step up to 5 us against the clock's 4 us period.
+     - The search never ended (done_s found nothing at tt in the
+       clean-clone CI run of commit 9d6ab72), because a sine is read at
+       timepoints only and whole cycles fell between them. Those two
+       benches take the pulse clock again (clock_pulse.spice), whose
+       edges are breakpoints, and the calibration bench, which steps at
+       most 1 us, keeps the sine (clock_sine.spice). function at tt then
+       read 0.160 dB with the search done at 372 us.
    * - The logic's outputs ramping in 10 ns into their buffers in place
        of 1 ns.
      - 13,530 iterations, another 5 %, the same trim.
