@@ -409,10 +409,11 @@ own in place of VCM.
 ----------------------------------------------------------------
 
 The psrr row holds the rejection of 1 kHz supply ripple, referred to the
-electrode, at 60 dB or more. With the pair's wells on VDD it reads
-44.6 dB at tt, and the row stays pending. The well was moved to a node
-filtered from VDD three times, on the psrr deck and the cmrr deck over
-ten samples at tt.
+electrode, at 60 dB or more. With the pair's wells on VDD it read
+44.6 dB at tt. The well was moved to a node filtered from VDD three
+times, on the psrr deck and the cmrr deck over ten samples at tt, and a
+fourth time once the recording path of section 7.1 existed, which met
+the row.
 
 .. list-table::
    :header-rows: 1
@@ -445,6 +446,28 @@ ten samples at tt.
 The well node is held by picoamperes, which the solver cannot settle
 when it steps gmin, so a filtered well needs a start-up state that the
 operating point reaches by itself before it can stay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 4
+     - Attempt 3 reached from the reset state by the recording path
+       (section 7.1), with the well's value from the reset state among
+       its nodesets. Kept (commit 44f0c25).
+     - psrr 71.16, 67.98 and 67.99 dB at 1 kHz and 52.35, 53.78 and
+       49.88 dB at 100 Hz (tt, slow_cold, fast_hot), the well within
+       4.7 mV of VDD at fast_hot. The wells-on-VDD fault reads 44.6,
+       43.9 and 45.3 dB on the same bench. With the replica of section
+       6.3 and its held set merged, psrr at slow_cold printed no figure:
+       the held set took the well switch's gate at its reset-state value
+       (0 V, switch on), and the op then settled with the well 0.55 V
+       above VDD, the tail at VDD and the LNA inputs 46 mV off their
+       output common mode. The switch's gate is left out of the held
+       set, and psrr reads 67.98 dB at slow_cold again (commit
+       502fc9f).
 
 .. list-table::
    :header-rows: 1
@@ -605,8 +628,12 @@ sign-off run of this circuit was not made. The replica behind its
 output through the resistor, which is the likely cause of the 11
 degrees that pm_lna lost at fast_hot. With 4 MOhm resistors the
 stability bench read 67.0 degrees at fast_hot and gain 2, against 62.0
-with 1 MOhm and 72.7 in the baseline. That was one run, no other bench
-was run with them, and they were not kept.
+with 1 MOhm and 72.7 in the baseline, and they were kept (commit
+254e981). After the merge with the filtered well (section 6.2) the
+passband bench read, with every run printing, 0.069 Hz to 0.137 Hz at
+tt, 0.051 Hz to 0.114 Hz at slow_cold and 0.723 Hz to 0.907 Hz at
+fast_hot (`signoff sim` on commit 502fc9f, ten samples and the nominal
+runs at gains 0 and 5).
 
 The spread that remains at fast_hot follows the chain and replica
 devices' own mismatch and the mirror ratio, not the common mode: sample
@@ -621,6 +648,12 @@ CMFB replica branch (XMRIN to XMRT) alone shows it under the sign-off's
 HSPICE compatibility mode and not without it, and XMRIN, XMRC or XMRT
 replaced by a source removes it.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
    * - A narrow replica at a quarter of the current put the chain gates
        at VDD in one sample.
      - Its drain leakage (3.9 pA at fast_hot) starved it.
