@@ -15,7 +15,7 @@ LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 FLOW_GDS  := build/flow/results/sky130hd/annec_cal/base/6_final.gds
 NUM_CORES ?= 2
 
-.PHONY: all rtl layout flow logic unit reference signoff test demo table pending crossings records thd-mismatch plots model-thd model-calibration clean
+.PHONY: all rtl layout flow logic unit reference signoff test demo table pending crossings records thd-level thd-mismatch plots model-thd model-calibration clean
 
 all: rtl
 
@@ -161,6 +161,11 @@ records: rtl layout
 # simulation's status is ignored here and the script reports each miss.
 THD_RUNS := build/signoff/thd_mismatch
 THD_CPU  := build/thd_mismatch_cpu.txt
+
+# Outside CI: THD at gain code 0 at output levels of 0.3 Vpp to 1 Vpp at
+# every corner, for the linear-range table of the datasheet
+thd-level: rtl layout
+	-signoff sim $(RECORD_CONFIG) thd_level --at level_vpp=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1 -j $(NUM_CORES)
 
 thd-mismatch: rtl layout
 	mkdir -p $(RECORDS)

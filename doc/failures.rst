@@ -933,3 +933,52 @@ range instead.
        well kept, dac_range reads 0.178 at tt and 0.187 at fast_hot
        (`signoff sim`, ten samples), and code 2 with each sample's own
        trim stays pending.
+
+7.4 Codes 0 and 1 at fast_hot
+----------------------------------------------------------------
+
+With the filtered well (section 6.2) and the replica on the outputs
+(section 6.3), thd_gain (`signoff sim` on commit 8f04741) reads -53.7,
+-46.0, -55.9 and -62.9 dB at codes 1 to 4 at tt, -56.1 dB to -43.6 dB at
+slow_cold and -45.2 dB to -62.8 dB at codes 2 to 4 at fast_hot. Code 1
+at fast_hot prints no figure, because the LNA cascode is 3.1 mV out of
+saturation at the swing peak while the pair keeps 90.5 mV. Code 0 reads
+-37.8 dB at tt and -52.3 dB at slow_cold, and at fast_hot its cascode is
+74.7 mV out of saturation at the peak, with the pair at 67.4 mV. The
+well keeps its reverse bias (4.7 mV below VDD at fast_hot), so the swing
+is the one of the wells on VDD. The top of the swing is the pair's
+source-gate voltage less two saturation voltages, and the cascode gate,
+which hangs from the tail through XMCP, only shares that voltage between
+the pair and the cascode. The attempts below move that share; each was
+run on thd_gain at the corners named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - XMCP at w = 0.84 in place of 0.42, so the cascode gate sits
+       higher.
+     - No figure at tt or fast_hot: the pair keeps only 23.7 mV beyond
+       saturation at the operating point at tt, against the check's
+       31 mV.
+   * - 2
+     - XMCP at w = 0.5.
+     - Code 1 at fast_hot -35.4 dB at 0.94 Vpp (cascode 14.0 mV and pair
+       74.4 mV at the peak), code 0 at tt -38.8 dB, codes 2 to 4 met at
+       tt and fast_hot.
+   * - 3
+     - XMCP at w = 0.65.
+     - Code 1 at fast_hot -36.2 dB at 0.94 Vpp with 45 mV on both pair
+       and cascode, code 0 -39.1 dB at tt and -51.9 dB at slow_cold.
+
+The margins balance at w = 0.65 and the distortion at fast_hot stays,
+because the LNA's gain falls as both devices near the edge (0.94 Vpp
+out for the 1 Vpp that the small-signal gain asks for). XMCP stays at
+w = 0.42, which keeps the pair 0.1 V from saturation at every corner.
+Code 1 at fast_hot stays pending under thd_gain, and code 0 has the row
+thd_gain_code0, unmet and out of reach, with the three attempts of
+section 6.1 as its records (doc/records/thd_code0_attempt1.txt to
+thd_code0_attempt3.txt).
