@@ -100,6 +100,10 @@ signoff: rtl layout $(REFERENCE)
 	for config in $(CONFIGS); do \
 	    start=$$(date +%s); \
 	    /usr/bin/time -f "%U %S" -o build/signoff_cpu.txt signoff run $$config || status=$$?; \
+	    name=$$(basename $$config .toml); \
+	    if [ -d build/signoff/$$name/spec ]; then \
+	        $(PYTHON) tools/sample_figures.py $$config build/signoff/$$name/spec || status=1; \
+	    fi; \
 	    cpu=$$(tail -n 1 build/signoff_cpu.txt | awk '{ printf "%d", $$1 + $$2 + 0.5 }'); \
 	    total=$$(( total + cpu )); \
 	    units=$$(awk -v cpu=$$cpu -v ref=$$reference 'BEGIN { printf "%.0f", cpu/ref }'); \

@@ -35,6 +35,10 @@ CN    inn    vss  1p
 XDUT  vdd vss inp inn clk out annec_comparator
 XLOAD out vss vss vdd vdd load sky130_fd_sc_hd__buf_2
 
+* Each transient may step up to 20 ns between the clock edges, which are
+* breakpoints, and the regeneration, which the truncation error keeps
+* short: with 2 ns steps throughout the sigma at tt was the same 1.582 mV
+* for 2.6 times the CPU.
 .control
 set num_threads=1
 save v(out)
@@ -51,7 +55,7 @@ let step_p = low/2
 let step_n = -low/2
 alter @vp[pulse] = [ 0 $&step_p 1.1u 20n 20n 10u 20u ]
 alter @vn[pulse] = [ 0 $&step_n 1.1u 20n 20n 10u 20u ]
-tran 2n 1.95u
+tran 2n 1.95u 0 20n
 let out_last = v(out)[length(v(out)) - 1]
 set out_text = "$&out_last"
 destroy all
@@ -63,7 +67,7 @@ let step_p = high/2
 let step_n = -high/2
 alter @vp[pulse] = [ 0 $&step_p 1.1u 20n 20n 10u 20u ]
 alter @vn[pulse] = [ 0 $&step_n 1.1u 20n 20n 10u 20u ]
-tran 2n 1.95u
+tran 2n 1.95u 0 20n
 let out_last = v(out)[length(v(out)) - 1]
 set out_text = "$&out_last"
 destroy all
@@ -79,7 +83,7 @@ if valid
     let step_n = -test/2
     alter @vp[pulse] = [ 0 $&step_p 1.1u 20n 20n 10u 20u ]
     alter @vn[pulse] = [ 0 $&step_n 1.1u 20n 20n 10u 20u ]
-    tran 2n 1.95u
+    tran 2n 1.95u 0 20n
     let out_last = v(out)[length(v(out)) - 1]
     set out_text = "$&out_last"
     destroy all

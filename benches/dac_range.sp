@@ -21,6 +21,11 @@ if $opfailed = 0
   let raw_v = v(outp) - v(outn)
   let supply = v(vdd)
   set supply_v = $&supply
+  * The two codes below start from this operating point's solution as
+  * nodesets (the held set), so that their ops solve directly instead of
+  * by gmin stepping from scratch.
+  .include benches/include/recording_held.ngs
+  reset
   alter vdhalf dc=0
   alter vdt5 dc=0
   op
