@@ -2,15 +2,15 @@
 .include tests/cases/recording_cells.spice
 .param vmosr_level = 1.1
 .include benches/include/recording.spice
+* The held set names nodes of the real channel that the test channels
+* lack, so each of those makes a floating pair of nodes once linked; a
+* shunt of 1 POhm on every node keeps the matrix regular.
+.options rshunt=1e15
 
 vdd       vdd      0  1.8
 vmosr     vmosr    vmosr_dc dc {vmosr_level}
 vmosrstep vmosr_dc 0  dc 0
 xh vdd vmosr outp outn toy_bench_divider
-
-* The latch bench starts its solves from the other side of the latch,
-* which the reset state leaves again and the op path keeps.
-.nodeset v(xh.xdut.q)=1.9
 
 * The values read after the include are the op path's.
 .control

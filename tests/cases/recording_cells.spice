@@ -28,12 +28,6 @@ rp2 pr_p1 pr_p2 1G
 rp3 pr_p2 pr_p3 1G
 .ends toy_lna_divider
 
-* symmetric latch that reset sets and recording leaves to the solver
-.subckt toy_lna_latch vdd vmosr lnap lnan
-xd vdd vmosr lnap lnan toy_lna_divider
-bq q 0 v = 0.9 + 0.9*tanh(20*(v(q) - v(qb)))
-bqb qb 0 v = 0.9 + 0.9*tanh(20*(v(qb) - v(q)))
-.ends toy_lna_latch
 
 .subckt toy_channel_divider vdd vmosr outp outn
 xlna vdd vmosr lnap lnan toy_lna_divider
@@ -41,19 +35,36 @@ e1 outp 0 lnap 0 2
 e2 outn 0 lnan 0 2
 .ends toy_channel_divider
 
-* A transconductor with positive feedback about a 0.9 V reference makes
-* a latch on Q. The reset switch pulls Q down, and the recording state
-* leaves it free, so a path that starts from reset stays low while an
-* op without a nodeset on Q settles elsewhere.
+* The OTA gate node, a TOhm node of the recording paths, has a solution
+* every 0.2 V from 0.1 V up (a current of 1 uA times a sine of its
+* voltage), so it stays near where a solve starts it. The reset switch
+* pulls it near 0.1 V. The op path starts it from the reset state and
+* keeps it there, the check path starts it at 0.9 V and keeps that.
+.subckt toy_lna_latch vdd vmosr lnap lnan
+rwell vdd pwell 1G
+r1 vdd lnap 10k
+r2 lnap 0 10k
+bq 0 inp_gate i = 1u*sin(2*3.14159265*(v(inp_gate) - 0.9)/0.4)
+sq inp_gate 0 vmosr 0 toy_reset_pull
+* LNAN follows through a transconductor into 10 kOhm, like the OTA's
+* output, so a nodeset on LNAN does not pin the gate node
+g1 0 lnan inp_gate 0 1e-4
+rl lnan 0 10k
+rn1 inp_gate pr_n1 1G
+rn2 pr_n1 pr_n2 1G
+rn3 pr_n2 pr_n3 1G
+rgn lnan inn_gate 1G
+rp1 inn_gate pr_p1 1G
+rp2 pr_p1 pr_p2 1G
+rp3 pr_p2 pr_p3 1G
+.ends toy_lna_latch
+
 .subckt toy_channel_latch vdd vmosr outp outn
-xlna vdd vmosr lnap lnan toy_lna_divider
-rref1 vdd ref 1k
-rref2 ref 0 1k
-rq q ref 1Meg
-bq 0 q i = 1u*tanh(10*(v(q) - v(ref)))
-sq q 0 vmosr 0 toy_reset_pull
-e1 outp 0 q 0 1
-e2 outn 0 ref 0 1
+xlna vdd vmosr lnap lnan toy_lna_latch
+g1 0 outp lnan 0 1e-4
+r1 outp 0 10k
+g2 0 outn lnap 0 1e-4
+r2 outn 0 10k
 .ends toy_channel_latch
 
 * no solution in the recording state: the current source overwhelms a
