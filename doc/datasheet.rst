@@ -312,14 +312,18 @@ sees most of the output swing, and run undegenerated from code 2 up, so
 the calibration at code 5 sees the ports as signed off. The table below
 gives the largest differential output at 1 kHz at which the transistor
 channel keeps THD at or below -40 dB, with the bench electrode and the
-extracted VGA. It was read from transients of the thd_gain deck at
-stepped output levels (2 ms each, outside CI) on commit 56a4b8e. A
-figure with ">=" is the highest level that was run.
+extracted VGA. Codes 1 to 5 were read from transients of the thd_gain
+deck at stepped output levels (2 ms each, outside CI) on commit 56a4b8e,
+before the filtered well and the replica on the outputs. Code 0 was read
+again with them, from `make thd-level` on commit 300247f (levels of 0.3
+to 1 Vpp in 0.1 V steps), and gives the highest level run at which THD
+is -40 dB or less with the LNA pair and cascode in saturation at the
+swing peak. A figure with ">=" is the highest level that was run.
 
 ======  ==========  ==========  ==========  ==========
 Code    VGA gain    tt, Vpp     slow_cold   fast_hot
 ======  ==========  ==========  ==========  ==========
-0       0 dB        0.94        >= 1.0      0.39
+0       0 dB        0.9         >= 1.0      0.3
 1       6 dB        >= 1.2      >= 1.2      0.77
 2       12 dB       1.2         1.07        1.27
 3 to 5  18 dB up    >= 1.6      >= 1.6      >= 1.6
@@ -327,7 +331,15 @@ Code    VGA gain    tt, Vpp     slow_cold   fast_hot
 
 The LNA sets the range at codes 0 and 1. At code 0 it must swing 0.25 V
 a side, and at fast_hot its cascode leaves saturation near 0.1 V a side,
-because the pair and its cascode share the pair's source-gate voltage.
+because the pair and its cascode share the pair's source-gate voltage;
+the top of the swing is that voltage less two saturation voltages. In
+`make thd-level` code 0 reads -41.0 dB at 0.9 Vpp and -37.8 dB at 1 Vpp
+at tt, -52.3 dB at 1 Vpp at slow_cold, and -44.6 dB at 0.3 Vpp and
+-38.9 dB at 0.4 Vpp at fast_hot, where from 0.5 Vpp up the cascode
+leaves saturation at the peak (by 3.0 mV at 0.5 Vpp and 74.7 mV at
+1 Vpp) and no THD is given. Code 0 has
+the row thd_gain_code0, unmet and out of reach (design failures,
+sections 6.1 and 7.4).
 The VGA alone, driven through 1 kOhm a side, keeps THD at 1 Vpp at
 -65.1, -62.9 and -67.4 dB at code 0 and -67.3, -67.0 and -69.0 dB at
 code 1 (tt, slow_cold, fast_hot). Code 2 keeps the least margin of the
@@ -427,6 +439,31 @@ comes from .noise.
 
 .. image:: plots/noise_density.png
    :width: 70%
+
+The table below gives the input-referred noise at every gain code and
+corner, in uVrms with the electrode's own noise excluded, from the noise
+bench (`signoff sim signoff/annec.toml noise --at gain=0,1,2,3,4,5` at
+each corner, commit 300247f, outside CI). The sign-off rows hold codes 0
+and 5. Codes 0 and 1 degenerate the VGA's ports, which divides their
+transconductance by about five and three, so the folded branch's noise
+referred through them rises; from code 2 up the ports are whole and the
+noise is the LNA's.
+
+======  ================  ================  ================
+Code    tt, AP / LFP      slow_cold         fast_hot
+======  ================  ================  ================
+0       4.12 / 3.09       4.36 / 3.38       4.23 / 3.09
+1       3.37 / 2.33       3.39 / 2.43       3.56 / 2.35
+2       2.99 / 1.90       2.88 / 1.89       3.22 / 1.94
+3       2.99 / 1.90       2.88 / 1.89       3.22 / 1.94
+4       2.99 / 1.90       2.88 / 1.89       3.22 / 1.94
+5       3.00 / 1.90       2.88 / 1.89       3.22 / 1.94
+======  ================  ================  ================
+
+AP is the action-potential band, 300 Hz to 10 kHz (noise_ap, at most
+5 uVrms), and LFP the local-field-potential band, 1 Hz to 300 Hz
+(noise_lfp, at most 10 uVrms). Code 0 keeps 0.64 uVrms of margin at
+slow_cold against 2.12 uVrms at code 2.
 
 The noise efficiency factor is NEF = Vn sqrt(2 I / (pi Ut 4kT BW)), with
 the noise Vn from 300 Hz to 10 kHz of section 4.1 and BW = 9.7 kHz. With

@@ -879,6 +879,24 @@ the same step converges. The three tt samples are pending.
        (34.97 deg with the quarter Miller capacitors), -62.8 dB at worst
        at codes 0 and 1 (-23.3 dB without degeneration), and the gain
        64.4 dB at tt with Cf doubled.
+   * - The DAC's unit groups (21 master units, 32 to 1 source units
+       and their self-cascodes) written as one instance each with m and
+       mult, which the kit draws as one device of the group's area.
+     - 67.1 CPU s against 93.5 s for calibration tt sample 1 (the same
+       machine and load), because the channel loses 154 of its device
+       instances. The mismatch draws change with the instances, so the
+       sample's trimmed offset moved from 6.17 mV to 5.18 mV;
+       dac_range at tt reads 0.158 over the ten samples.
+   * - The comparator bench's transients allowed steps of up to 20 ns
+       between the clock edges, which are breakpoints, in place of 2 ns
+       throughout.
+     - 50 CPU s at tt against about 132 s, and the same sigma of
+       1.582 mV over 25 samples; one sample's offset moved by one step
+       of the search (62.5 uV).
+   * - dac_range's second and third codes started from the first code's
+       operating point as nodesets (the held set of the recording path).
+     - The same figures at tt, 160 CPU s against about 194 s for ten
+       samples; each op still went through gmin stepping.
 
 7.3 THD with each sample's own trim
 ----------------------------------------------------------------

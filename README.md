@@ -64,16 +64,19 @@ The table below was written by `make table` from the run `signoff run signoff/an
 
 Every row of the specification is met at tt, slow_cold and fast_hot.
 Beside them, `signoff/annec.toml` holds rows of the project's own, with
-the specification's limit where it has one: THD at 1 Vpp at gain codes 0
-to 4 (thd_gain), the supply rejection at 1 kHz (psrr), the lower band
-edge over ten mismatch samples at every corner (band_low_mismatch) and
-the recovery from a stimulus artefact with blanking (blanking), with the
-rejection of the bench electrode's common mode and the release pedestal
-printed beside cmrr and offset_trim. thd_gain misses at code 0 at tt and
-at codes 0 and 1 at fast_hot, where the LNA's cascode leaves saturation
-at the swing peak, and psrr reads about 44 dB with the input pair's
-wells on VDD. These two rows stand in `signoff/pending` with their
-attempts (Annec design failures, section 6),
+the specification's limit where it has one: THD at 1 Vpp at gain codes 1
+to 4 (thd_gain) and at code 0 (thd_gain_code0), the supply rejection at
+1 kHz (psrr), the lower band edge over ten mismatch samples at every
+corner (band_low_mismatch), the mid-band gain (gain_mid), the VGA's loops
+and THD alone, and the recovery from a stimulus artefact with blanking
+(blanking), with the rejection of the bench electrode's common mode and
+the release pedestal printed beside cmrr and offset_trim. psrr and
+band_low_mismatch are met with the input pair's wells on a filtered node
+and the chains' replica on the LNA outputs. thd_gain misses at code 1 at
+fast_hot, and thd_gain_code0 at tt and fast_hot, where the LNA's cascode
+leaves saturation at the swing peak; code 0 is recorded as out of reach
+with three attempts. These rows stand in `signoff/pending` with their
+attempts (Annec design failures, sections 6 and 7),
 so the channel's run ends in SIGNOFF OPEN, and the drawn VGA's in
 SIGNOFF PASS. The datasheet (Annec recording channel, section 4) gives
 the minimum, typical and maximum of each row at each corner, and the time
