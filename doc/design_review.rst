@@ -6,10 +6,12 @@ The plan of the channel was reviewed before design by readers who had
 only the requirements and the plan, and who worked concrete cases by
 hand. A second reading of the plan added three cases, a review of the
 first transistor cut seven more, a review of the signed-off channel
-eight, and a reading of the plan revised for them five. This page keeps every
+eight, a reading of the plan revised for them five, a review of the
+repairs seven, and a reading of the work orders that followed three that
+concern this channel. This page keeps every
 finding, the fix that the plan or the design carries, and the row or run
 that covers it. Today's figures come from the sign-off run named in
-section 6. Channel figures simulate the extracted VGA with every other
+section 7. Channel figures simulate the extracted VGA with every other
 block as a schematic.
 
 1. First review
@@ -308,22 +310,21 @@ eight findings.
        and switched out from code 2 up. The LNA stack was not closed for
        0.25 V a side (three attempts, design failures section 6.1).
      - thd_gain at codes 0 to 4 at every corner, and the planted fault
-       of the ports without degeneration. Today thd_gain
-       meets -40 dB at codes 1 to 4 at tt and slow_cold (-43.7 dB at
-       worst, code 2 at slow_cold) and at codes 2 to 4 at fast_hot. Code 0
-       reads -38.1 dB at tt and -51.5 dB at slow_cold, and codes 0 and 1
-       print no figure at fast_hot, where the LNA cascode leaves
-       saturation at the swing peak (pending).
+       of the ports without degeneration (now on thd_vga_block). Today
+       thd_gain meets -40 dB at codes 1 to 4 at tt and slow_cold
+       (-43.6 dB at worst, code 2 at slow_cold) and at codes 2 to 4 at
+       fast_hot. Code 0, in the row thd_gain_code0, reads -37.8 dB at tt
+       and -52.3 dB at slow_cold, and codes 0 and 1 print no figure at
+       fast_hot, where the LNA cascode leaves saturation at the swing
+       peak (pending, code 0 out of reach).
    * - D2
      - Pass band over six fast_hot samples: one lower edge at 1.39 Hz.
      - serious
-     - The gate ramp and chain were studied over ten samples a corner.
-       The spread comes from the LNA's common-mode offset against the
-       replica on VCM, not from the chain devices, and three attempts
-       did not close it (design failures section 6.3).
-     - band_low_mismatch at every corner, pending. Today sample 5 at fast_hot reads 1.39 Hz,
-       and 11 of 30 samples print no figure because their operating
-       point fails its checks.
+     - The spread came from the LNA's common-mode offset against the
+       replica on VCM. The replica now sits on the LNA outputs, half on
+       each through 4 MOhm (design failures section 6.3, F3).
+     - band_low_mismatch at every corner. Today 0.907 Hz at worst
+       (fast_hot), every sample printing.
    * - D3
      - Calibration at tt, sample 2: 24.9 mV after the release, with a
        pedestal of 8.6 mV, and a model record without the pedestal.
@@ -334,9 +335,9 @@ eight findings.
        comparator offset from the comparator deck.
      - offset_trim and the printed pedestal row at every corner.
        Today offset_trim is
-       12.8 mV at worst (slow_cold sample 2) over 30 samples, and the
-       pedestal spreads 4.06, 2.79 and 6.10 mV sigma at tt, slow_cold
-       and fast_hot, against the aim of 1.5 mV. The model record, with
+       24.1 mV at worst (fast_hot sample 4, held at -17.2 mV after the
+       search with a pedestal of -6.8 mV) over 30 samples, and the
+       pedestal spreads from -8.1 mV to 4.9 mV over them. The model record, with
        the pedestal drawn, reads 24.7 mV at worst over 1,000 seeds a
        corner (fast_hot), and no seed over 30 mV.
    * - D4
@@ -346,21 +347,19 @@ eight findings.
      - One common-mode source on both input pins through equal 14 kOhm
        resistors under mismatch for the cmrr row, and the bench electrode
        figure printed beside it.
-     - cmrr and cmrr_electrode over ten samples. Today cmrr reads 89.0 dB to
-       137.7 dB on six samples and four print no figure, the bench
-       electrode 38.3 dB to 38.5 dB.
+     - cmrr and cmrr_electrode over ten samples. Today cmrr reads
+       94.3 dB to 109.2 dB and the bench electrode 43.7 dB to 43.9 dB,
+       every sample printing.
    * - D5
      - 10 mV of 1 kHz ripple on VDD read as 59 uV at the input (44.6 dB),
        through the pair's wells on VDD.
      - serious
-     - Not repaired. The pair's well on a node filtered from VDD (a
-       sub-threshold pull-up of about 0.6 GOhm, 5 pF to the tail) met
-       the row, 68.0 dB to 71.2 dB, but left the channel's operating
-       point to the solver's fallback in 5 of 10 cmrr samples and in the
-       model bench, and was taken out after three attempts (design
-       failures section 6.2). The wells stay on VDD, and the planted
-       fault of the wells on VDD waits for a filtered well.
-     - psrr at every corner, pending. Today 43.9 dB to 45.3 dB.
+     - The pair's well on a node filtered from VDD (a sub-threshold
+       pull-up of about 0.65 GOhm, 5 pF to the tail), reached from the
+       reset state by the recording path (design failures section 6.2,
+       F2).
+     - psrr at every corner and the planted fault of the wells on VDD.
+       Today 67.98 dB to 71.17 dB, and the fault 43.94 dB to 45.26 dB.
    * - D6
      - The well-imbalance injection draws its current from LNAP, the
        OTA's output, which the C3 fix made the wells' node, so it cannot
@@ -415,18 +414,18 @@ its five findings.
      - The wells stay on VDD (D5). A lower LNA common mode with more
        body bias was tried three times and does not close fast_hot
        (design failures section 6.1).
-     - thd_gain at code 0, pending, and the LNA margin check at the swing
-       peak in the THD decks. Today code 0 reads -38.1 dB at tt,
-       and the cascode margin at the swing peak is -74 mV at fast_hot.
+     - thd_gain_code0, out of reach, and the LNA margin check at the
+       swing peak in the THD decks. Today code 0 reads -37.8 dB at tt,
+       and the cascode margin at the swing peak is -74.7 mV at fast_hot.
    * - E2
      - Degenerated ports would multiply the offset that six bits must
        cover.
      - fatal
      - Degeneration only at codes 0 and 1. Port 3 and the DAC stay scaled
        to the undegenerated ports, and the trim runs at code 5.
-     - dac_range and offset_trim at every corner. Today dac_range is 0.219, 0.209 and
-       0.235 (sigma, tt, slow_cold, fast_hot) and offset_trim 12.8 mV at
-       worst.
+     - dac_range and offset_trim at every corner. Today dac_range is
+       0.158, 0.155 and 0.165 (sigma, tt, slow_cold, fast_hot) and
+       offset_trim 24.1 mV at worst.
    * - E3
      - A DAC range of four sigma at tt breaks dac_range at fast_hot, and
        the step alone cannot reach 20 mV.
@@ -434,8 +433,9 @@ its five findings.
      - Half range near five sigma at tt, and the pedestal cut as the main
        lever. The pedestal spread fell from 5.2 mV to 3.9 mV sigma at tt,
        against an aim of 1.5 mV (design failures section 6.4).
-     - dac_range and the printed pedestal row. Today dac_range 0.235 at fast_hot, pedestal
-       4.06 mV sigma at tt.
+     - dac_range and the printed pedestal row. Today dac_range 0.165 at
+       fast_hot, the pedestal -3.2 mV to 4.7 mV over the ten tt
+       samples.
    * - E4
      - The chains are not linear at the new swing and would clamp the LNA
        in the action-potential band.
@@ -450,21 +450,135 @@ its five findings.
      - The band input is not built yet, and no row covers it.
      - Nothing yet.
 
-6. Figures
+6. Review of the repairs
 ================================================================
 
-Every figure of today comes from the sign-off runs of .ci/run on a clean
-clone of commit 9740c09 (2026-12-21): SIGNOFF PASS for the drawn VGA,
-and for the channel SIGNOFF FAIL on one item, the planted fault of the
-VGA ports without degeneration, which signoff can't judge while its row
-thd_gain is open. That fault has stood in signoff/pending since, beside
-the open rows thd_gain, psrr and band_low_mismatch, and .ci/run on a
-clean clone of commit 54b3512 ended with the channel in SIGNOFF OPEN and
-the drawn VGA in SIGNOFF PASS, in 8,239 CPU s. The modelled residuals and the spike
+The repaired channel was reviewed from its netlists, benches and failure
+records, with probes at one corner at a time (F1 to F7), and the work
+orders that followed were read against the plan (G1, G2 and G5 concern
+this channel). The table below lists those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, today's figure
+   * - F1
+     - Samples printed no figure because ngspice's fallbacks fail on
+       TOhm nodes: 12 of 30 band-edge samples and 4 of 10 cmrr samples,
+       one of them NaN at a chain-well diode, which the checks let
+       through because every comparison with NaN is false.
+     - serious
+     - The channel benches reach the recording state from the reset
+       state (VMOSR at VSS), handing its solution on as nodesets along
+       two paths whose outputs must agree within 1 mV, with reltol
+       tightened to 1e-4 for both (benches/include/recording.ngs and
+       the held set of recording.spice). Every check passes only on a
+       comparison that holds, and the LNA check sums the values that a
+       NaN anywhere in the solve reaches (design failures, section 7.1).
+     - Every channel bench with samples. Today every sample run of calibration (30), cmrr (10), comparator (75), dac_range (30) and passband (30) prints a figure, as the run counts after its verdict, and no bench notes the transient fallback; op_agree_mv is 0.44 mV at worst over the cmrr samples at tt and 0.46 mV over the passband runs.
+   * - F2
+     - Supply ripple reached the OTA gates through the pair's
+       gate-to-well capacitance: psrr 44.6 dB at tt. Wells on the tail
+       read 86.3 dB but took the cascode margin at fast_hot to -19.4 mV.
+     - serious
+     - The pair's wells on a node filtered from VDD: a sub-threshold
+       pull-up of about 0.65 GOhm whose gate copies a replica, 5 pF to
+       the tail, start-up diodes from VDD and a small reset switch from
+       the chains' reset, reached by F1's path (design failures,
+       section 6.2).
+     - psrr at every corner, and the planted fault of the wells tied to
+       VDD. Today psrr reads 71.17, 67.98 and 67.99 dB at 1 kHz and 52.35, 53.78 and 49.88 dB at 100 Hz (tt, slow_cold, fast_hot), with the well 4.8 mV below VDD at fast_hot, and the fault reads 43.94 dB to 45.26 dB.
+   * - F3
+     - The band edge under mismatch followed the LNA's common-mode
+       offset: 1.39 Hz at fast_hot sample 5, with the outputs 67 mV
+       above VCM and the replica on VCM.
+     - serious
+     - The replica split in halves on the two LNA outputs, each through
+       4 MOhm, at 0.68 of the earlier replica current, with 6 pF on the
+       replica gate (design failures, section 6.3).
+     - band_low_mismatch over ten samples at every corner. Today 0.069 Hz to 0.137 Hz at tt, 0.051 Hz to 0.114 Hz at slow_cold and 0.723 Hz to 0.907 Hz at fast_hot, every sample printing, against the aim of 0.8 Hz at fast_hot, which the median (0.782 Hz) meets and the worst sample does not.
+   * - F4
+     - The blanking row printed the bench's spike schedule (0.199 ms),
+       not the recovery.
+     - serious for the record
+     - The blanking bench runs a 1 kHz tone through the artefact and
+       finds the earliest delay from which every spike, one period of
+       the tone at delays of 0 to 1 ms in 1 us steps, reads within 1 dB
+       of 70 dB with the baseline settled (datasheet, section 3.6).
+     - blanking at tt. Today 0.158 ms.
+   * - F5
+     - The action-potential band clamps large signals and its switch
+       leaves a pedestal.
+     - moderate
+     - The band input is not built yet; it is the next work order.
+     - Nothing yet.
+   * - F6
+     - Degeneration at code 0 cost a third of the noise margin
+       (noise_ap 4.12 to 4.35 uVrms at code 0).
+     - moderate
+     - The datasheet gives noise_ap at every gain code and corner
+       (section 4.4). The VGA was opened once for F7 (ports 1 and 2 at
+       W/L 3/6), which broke dac_range and was taken out; no other
+       degeneration was tried.
+     - noise_ap at codes 0 and 5. Today noise_ap at code 0 reads 4.12, 4.36 and 4.23 uVrms (tt, slow_cold, fast_hot), and codes 2 to 5 2.88 uVrms to 3.22 uVrms (datasheet, section 4.4).
+   * - F7
+     - No row held THD under mismatch, and the VGA alone at code 2 fell
+       from -53.2 dB to -34.2 dB with a port 3 imbalance.
+     - serious
+     - `make thd-mismatch` runs thd_gain at codes 1 to 4 on the ten tt
+       calibration samples with the trim each found, outside CI, and
+       records every result. One VGA attempt (ports 1 and 2 at W/L 3/6)
+       met code 2 on the three worst samples but took dac_range to
+       0.310 and was taken out (design failures, section 7.3).
+     - The record doc/records/thd_mismatch.txt and the pending row
+       thd_trimmed_code2. Today, on commit 0d3889d, code 2 misses in all ten samples (-24.8 dB to -38.0 dB), codes 1 and 3 in three samples each (-39.0 dB and -36.2 dB at worst), and code 4 holds (-43.4 dB at worst).
+   * - G1
+     - A fault on a pending row cannot be judged.
+     - serious
+     - The wells-on-VDD fault was built once psrr was met, and the
+       degeneration fault is judged by thd_vga_block on the VGA alone.
+     - The faults stage of the sign-off run. Today the six planted faults are caught: the wells on VDD by psrr (43.94 dB at slow_cold), the ports without degeneration by thd_vga_block (-23.29 dB), the quarter Miller capacitors by pm_vga_cmfb_block (34.97 deg), the doubled Cf by gain_mid (64.23 dB) and model_gain (6.06 dB), and the inverted search by logic_bench.
+   * - G2
+     - Wells on the tail leave no swing at fast_hot.
+     - serious
+     - The well keeps its reverse bias from VDD (F2). Codes 0 and 1 at
+       fast_hot still miss, and code 0 has a row of its own, out of
+       reach with three recorded attempts (design failures, sections
+       6.1 and 7.4).
+     - thd_gain and thd_gain_code0. Today thd_gain reads -53.7 dB to -62.9 dB at codes 1 to 4 at tt, -43.6 dB to -61.5 dB at slow_cold, -45.2 dB to -62.8 dB at codes 2 to 4 at fast_hot, and code 1 at fast_hot prints no figure (cascode -3.1 mV at the peak); thd_gain_code0 reads -37.8 dB at tt and -52.3 dB at slow_cold, and no figure at fast_hot (cascode -74.7 mV).
+   * - G5
+     - The run-time budget could not hold as divided: about 1,300
+       reference units in an idle run.
+     - serious
+     - Faults aimed at the shortest benches, the recording path in
+       place of the fallbacks, the DAC's unit groups as one instance
+       each, the comparator's transients with longer steps between
+       edges, and the function and spike benches on a pulse clock
+       (design failures, section 7.2).
+     - The CPU time that .ci/run prints. Today 6,466 CPU s, 632 reference units of 10.23 s: 6,301 s for the channel (994 s of wall time on 8 cores, faults 229 s of it) and 165 s for the drawn VGA (60 s).
+
+7. Figures
+================================================================
+
+Every figure of today comes from .ci/run on a clean clone of commit
+8c6c3af (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
+the drawn VGA and SIGNOFF OPEN for the channel, whose open items are
+thd_gain (code 1 at fast_hot) and thd_gain_code0, both on the pending
+list, in 6,466 CPU s (632 reference units of 10.23 s). The THD under
+mismatch (F7) comes from `make thd-mismatch` on commit 0d3889d, which
+has the same circuits and benches, and the noise at every gain code
+(F6) from `signoff sim` on commit 300247f, the same circuits again.
+The modelled residuals and the spike
 come from `make model-calibration` on commit 54b3512, the THD levels
 from `make model-thd` on the tt parameters of commit b4daeb3, and the
 crossing figure of C5 from `make crossings` on commit 12f57ba. The
 failing cases of D1 to D8 quote the review's own runs of the signed-off
-channel, and those of R1 to C7 the first cut's sign-off run of commit
+channel, those of F1 to F7 and G1 to G5 the review of the repairs and of
+its work orders, and those of R1 to C7 the first cut's sign-off run of commit
 5ad9f00 and, for C4, the release probes made on the calibration deck at
 tt while the gate ramp was chosen.

@@ -886,7 +886,14 @@ the same step converges. The three tt samples are pending.
        machine and load), because the channel loses 154 of its device
        instances. The mismatch draws change with the instances, so the
        sample's trimmed offset moved from 6.17 mV to 5.18 mV;
-       dac_range at tt reads 0.158 over the ten samples.
+       dac_range at tt reads 0.158 over the ten samples. With the new
+       draws, offset_trim in the sign-off run of commit 8c6c3af reads
+       24.1 mV at worst (fast_hot sample 4, held at -17.2 mV after the
+       search at code 27, with a pedestal of -6.8 mV; 19.8 mV at
+       slow_cold on the same seed) against 13.3 mV before, within the
+       row's 30 mV but above the aim of 20 mV of section 6.4. Why the
+       search stopped about one code from the best in that sample was
+       not traced.
    * - The comparator bench's transients allowed steps of up to 20 ns
        between the clock edges, which are breakpoints, in place of 2 ns
        throughout.
@@ -951,6 +958,15 @@ range instead.
        well kept, dac_range reads 0.178 at tt and 0.187 at fast_hot
        (`signoff sim`, ten samples), and code 2 with each sample's own
        trim stays pending.
+
+`make thd-mismatch` was run again on commit 0d3889d, with the filtered
+well, the replica on the outputs, the DAC's unit groups as single
+instances and ports 1 and 2 at 8/2. Every sample printed at every code.
+Code 2 missed in all ten samples (-24.8 dB to -38.0 dB), codes 1 and 3
+in samples 3, 6 and 7 (-39.0 dB and -36.2 dB at worst), and code 4 held
+(-43.4 dB at worst). Code 1 leaves up to 37 mV of offset at the output
+after a trim found at code 5. The miss stands in signoff/pending as
+thd_trimmed.
 
 7.4 Codes 0 and 1 at fast_hot
 ----------------------------------------------------------------
