@@ -6,24 +6,17 @@ import subprocess
 
 import pytest
 
-from test_loopbreak import CASES, ROOT
+from ngspice_deck import run_ngspice
+from test_loopbreak import CASES
 
 DECK = CASES / "opagree.sp"
 BENCH_LINE = "xh vdd outp outn toy_bench_divider"
 
 
 def run_deck(tmp_path, bench):
-    (tmp_path / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    deck = tmp_path / "opagree.sp"
     text = DECK.read_text()
     assert BENCH_LINE in text
-    deck.write_text(text.replace(BENCH_LINE, f"xh vdd outp outn {bench}"))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    log = result.stdout + result.stderr
-    values = {name: float(value) for name, value in
-              re.findall(r"(?m)^\s*(\w+) = ([-+0-9.eE]+)\s*$", log)}
-    return log, values
+    return run_ngspice(tmp_path, "opagree.sp", text.replace(BENCH_LINE, f"xh vdd outp outn {bench}"))
 
 
 def test_solves_that_agree_pass(tmp_path):

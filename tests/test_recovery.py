@@ -2,12 +2,11 @@
 # test_recovery.py    Spike gain and baseline after an artefact
 # ----------------------------------------------------------------------
 import math
-import re
-import subprocess
 
 import pytest
 
-from test_loopbreak import CASES, ROOT
+from ngspice_deck import run_ngspice
+from test_loopbreak import CASES
 
 DECK = CASES / "recovery.sp"
 CHANNEL_LINE = "Bchannel  out  0    V = 3162.2777*v(in)"
@@ -17,7 +16,6 @@ BAND_V = 1e-6 * GAIN
 
 
 def run_deck(tmp_path, channel=None, tran=None, drop=None):
-    (tmp_path / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     text = DECK.read_text()
     assert CHANNEL_LINE in text and TRAN_LINE in text
     if channel is not None:
@@ -27,14 +25,7 @@ def run_deck(tmp_path, channel=None, tran=None, drop=None):
     if drop is not None:
         assert drop in text
         text = text.replace(drop, "")
-    deck = tmp_path / "recovery.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
-    log = result.stdout + result.stderr
-    values = {name: float(value) for name, value in
-              re.findall(r"(?m)^\s*(\w+) = ([-+0-9.eE]+)\s*$", log)}
-    return log, values
+    return run_ngspice(tmp_path, "recovery.sp", text)
 
 
 def test_channel_at_its_gain_records_from_the_first_delay(tmp_path):
