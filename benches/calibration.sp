@@ -23,6 +23,9 @@ op
 * replica gate about 140 us after the release, so the trimmed offset is
 * read from 560 us.
 if $opfailed = 0
+  * Only what the checks and figures below read is kept, which saves
+  * about 7 % of the CPU (tt sample 1: 36.5 s against 39.4 s idle).
+  save v(outp) v(outn) v(done) v(xh.cmp) v(vdd) v(releaseat) v(dt5) v(dt4) v(dt3) v(dt2) v(dt1) v(dt0)
   tran 50n 590u 0 1u
   .include benches/include/searchcheck.ngs
   if $opfailed = 0

@@ -19,6 +19,8 @@ set num_threads=1
 op
 .include benches/include/lnacheck.ngs
 if $opfailed = 0
+  * only what the checks and figures below read
+  save v(outp) v(outn) v(sige) v(bath) v(done) v(xh.cmp) v(vdd) v(releaseat)
   tran 100n 5.7m 0 5u
   .include benches/include/searchcheck.ngs
 end

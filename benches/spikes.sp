@@ -33,6 +33,8 @@ set num_threads=1
 op
 .include benches/include/lnacheck.ngs
 if $opfailed = 0
+  * only what the checks, figures and the plot below read
+  save v(outp) v(outn) v(sige) v(bath) v(done) v(xh.cmp) v(vdd) v(releaseat)
   tran 100n 12m 0 5u
   .include benches/include/searchcheck.ngs
 end

@@ -904,6 +904,26 @@ the same step converges. The three tt samples are pending.
        operating point as nodesets (the held set of the recording path).
      - The same figures at tt, 160 CPU s against about 194 s for ten
        samples; each op still went through gmin stepping.
+   * - Only the vectors that the checks and figures read saved in the
+       calibration, function and spike transients.
+     - 36.5 CPU s against 39.4 s for calibration tt sample 1 on an idle
+       machine, the same trim; offset_trim, function and spike_train at
+       tt read the same figures as before.
+   * - option itl1=1000 (direct Newton iterations before gmin stepping)
+       and gminfactor of 30 and 100 on a dac_range sample.
+     - 22.1, 14.4 and 15.4 CPU s against 14.3 s: Newton does not reach
+       the operating point from the default start, and gmin stepping
+       costs the same. Not kept.
+   * - The same run measured twice: .ci/run on clean clones of commit
+       8c6c3af and of commit 5fec212, whose circuits and benches are the
+       same.
+     - 6,466 CPU s against a reference of 10.23 s (632 units), and
+       6,619 CPU s against 8.76 s (756 units). The reference deck runs
+       alone before the sign-off, and the first clone's reference ran
+       while the processes of an aborted run were still ending, so the
+       second figure is the one to hold against the aim of 650 units.
+       On this 8-core machine a calibration run takes 39 CPU s alone
+       and 83 CPU s among eight parallel runs.
 
 7.3 THD with each sample's own trim
 ----------------------------------------------------------------
