@@ -919,9 +919,10 @@ the same step converges. The three tt samples are pending.
        same.
      - 6,466 CPU s against a reference of 10.23 s (632 units), and
        6,619 CPU s against 8.76 s (756 units). The reference deck runs
-       alone before the sign-off, and the first clone's reference ran
-       while the processes of an aborted run were still ending, so the
-       second figure is the one to hold against the aim of 650 units.
+       alone before the sign-off; the first clone's run started seconds
+       after an aborted run was stopped, and its reference may have
+       shared the machine with that run's last processes, so the second
+       figure is the one to hold against the aim of 650 units.
        On this 8-core machine a calibration run takes 39 CPU s alone
        and 83 CPU s among eight parallel runs.
 
