@@ -560,16 +560,19 @@ this channel). The table below lists those findings.
        each, the comparator's transients with longer steps between
        edges, and the function and spike benches on a pulse clock
        (design failures, section 7.2).
-     - The CPU time that .ci/run prints. Today 6,466 CPU s, 632 reference units of 10.23 s: 6,301 s for the channel (994 s of wall time on 8 cores, faults 229 s of it) and 165 s for the drawn VGA (60 s).
+     - The CPU time that .ci/run prints. Today 6,470 CPU s, 749 reference units of 8.64 s: 6,315 s for the channel (976 s of wall time on 8 cores, faults 193 s of it) and 155 s for the drawn VGA (60 s), under the budget of 900 units and above the aim of 650 (pending).
 
 7. Figures
 ================================================================
 
 Every figure of today comes from .ci/run on a clean clone of commit
-8c6c3af (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
+89ead84 (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
 the drawn VGA and SIGNOFF OPEN for the channel, whose open items are
 thd_gain (code 1 at fast_hot) and thd_gain_code0, both on the pending
-list, in 6,466 CPU s (632 reference units of 10.23 s). The THD under
+list, in 6,470 CPU s (749 reference units of 8.64 s). Its figures are
+those of the run of commit 8c6c3af, value for value; the commits
+between them change documents, test helpers and the vectors that three
+transients keep. The THD under
 mismatch (F7) comes from `make thd-mismatch` on commit 0d3889d, which
 has the same circuits and benches, and the noise at every gain code
 (F6) from `signoff sim` on commit 300247f, the same circuits again.

@@ -887,7 +887,7 @@ the same step converges. The three tt samples are pending.
        instances. The mismatch draws change with the instances, so the
        sample's trimmed offset moved from 6.17 mV to 5.18 mV;
        dac_range at tt reads 0.158 over the ten samples. With the new
-       draws, offset_trim in the sign-off run of commit 8c6c3af reads
+       draws, offset_trim in the sign-off run of commit 89ead84 reads
        24.1 mV at worst (fast_hot sample 4, held at -17.2 mV after the
        search at code 27, with a pedestal of -6.8 mV; 19.8 mV at
        slow_cold on the same seed) against 13.3 mV before, within the
@@ -914,17 +914,22 @@ the same step converges. The three tt samples are pending.
      - 22.1, 14.4 and 15.4 CPU s against 14.3 s: Newton does not reach
        the operating point from the default start, and gmin stepping
        costs the same. Not kept.
-   * - The same run measured twice: .ci/run on clean clones of commit
-       8c6c3af and of commit 5fec212, whose circuits and benches are the
-       same.
-     - 6,466 CPU s against a reference of 10.23 s (632 units), and
-       6,619 CPU s against 8.76 s (756 units). The reference deck runs
-       alone before the sign-off; the first clone's run started seconds
+   * - The same run measured three times: .ci/run on clean clones of
+       commits 8c6c3af and 5fec212, whose circuits and benches are the
+       same, and of commit 89ead84, whose three co-simulated transients
+       keep only the vectors they read.
+     - 6,466 CPU s against a reference of 10.23 s (632 units),
+       6,619 CPU s against 8.76 s (756 units), and 6,470 CPU s against
+       8.64 s (749 units), with the same figures in every row. The
+       reference deck runs alone before the sign-off; the first clone's run started seconds
        after an aborted run was stopped, and its reference may have
-       shared the machine with that run's last processes, so the second
-       figure is the one to hold against the aim of 650 units.
-       On this 8-core machine a calibration run takes 39 CPU s alone
-       and 83 CPU s among eight parallel runs.
+       shared the machine with that run's last processes, so the later
+       figures are the ones to hold against the aim of 650 units,
+       which is missed by about 100 units and stands in
+       signoff/pending. On this 8-core machine a calibration run takes
+       39 CPU s alone and 83 s among eight parallel runs, and the
+       calibration bench's 30 runs ran for 2,394 s in all (the time of
+       each run's ngspice, summed) of the channel's 6,315 CPU s.
 
 7.3 THD with each sample's own trim
 ----------------------------------------------------------------
