@@ -49,7 +49,12 @@ module annec_cal_tb;
         .done  (done)
     );
 
-    annec_channel #(.SEED(MODEL_SEED)) channel (
+    // The model steps every 0.5 us, eight steps a clock cycle and an
+    // eighth of the time constant of the VGA's pole at code 5 (40.8 kHz
+    // at tt), the fastest at this gain. The poles and the noise are exact
+    // first-order updates at any step, and the bench takes a quarter of
+    // the time of 0.1 us steps with no miss.
+    annec_channel #(.SEED(MODEL_SEED), .STEP_NS(500.0)) channel (
         .vin   (electrode),
         .vmosr (1'b0),
         .gain  (3'd5),

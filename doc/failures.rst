@@ -914,6 +914,22 @@ the same step converges. The three tt samples are pending.
      - 22.1, 14.4 and 15.4 CPU s against 14.3 s: Newton does not reach
        the operating point from the default start, and gmin stepping
        costs the same. Not kept.
+   * - The logic bench's model stepping every 0.5 us in place of 0.1 us
+       (eight steps a 4 us clock cycle; the model's poles and noise are
+       exact first-order updates at any step).
+     - 29 s against 125 s for the search bench in Icarus, with no
+       decision or sequence miss and no failure, for the logic row and
+       for the inverted-search fault that runs it again. Kept.
+   * - The stability bench's AC runs at 10 points a decade in place of 20
+       (tt, six gain codes).
+     - 161 CPU s against 186 s, with pm_lna 0.3 degrees higher (75.25
+       against 74.97 at worst), because the crossing is interpolated
+       over wider steps. Not kept: the ops, not the AC points, take the
+       time, and the margin read would be less exact.
+   * - option noopiter, which skips the direct Newton iterations before
+       gmin stepping, on a dac_range sample (two runs each, side by
+       side).
+     - 21.0 and 20.4 CPU s against 21.9 and 20.8 s. Not kept.
    * - The same run measured three times: .ci/run on clean clones of
        commits 8c6c3af and 5fec212, whose circuits and benches are the
        same, and of commit 89ead84, whose three co-simulated transients
