@@ -560,19 +560,19 @@ this channel). The table below lists those findings.
        each, the comparator's transients with longer steps between
        edges, and the function and spike benches on a pulse clock
        (design failures, section 7.2).
-     - The CPU time that .ci/run prints. Today 6,470 CPU s, 749 reference units of 8.64 s: 6,315 s for the channel (976 s of wall time on 8 cores, faults 193 s of it) and 155 s for the drawn VGA (60 s), under the budget of 900 units and above the aim of 650 (pending).
+     - The CPU time that .ci/run prints. Today 6,886 CPU s, 496 reference units of 13.87 s: 6,679 s for the channel (1,047 s of wall time on 8 cores, faults 225 s of it) and 207 s for the drawn VGA (81 s). Four clean-clone runs of the same figures took 6,466 s to 6,886 s against references of 8.64 s to 13.87 s, 496 to 756 units, so the aim of 650 is not held in every run (pending).
 
 7. Figures
 ================================================================
 
 Every figure of today comes from .ci/run on a clean clone of commit
-89ead84 (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
+3a10fc0 (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
 the drawn VGA and SIGNOFF OPEN for the channel, whose open items are
 thd_gain (code 1 at fast_hot) and thd_gain_code0, both on the pending
-list, in 6,470 CPU s (749 reference units of 8.64 s). Its figures are
-those of the run of commit 8c6c3af, value for value; the commits
-between them change documents, test helpers and the vectors that three
-transients keep. The THD under
+list, in 6,886 CPU s (496 reference units of 13.87 s). Its figures are
+those of the runs of commits 8c6c3af and 89ead84, value for value; the
+commits between them change documents, test helpers, the vectors that
+three transients keep and the logic bench's model step. The THD under
 mismatch (F7) comes from `make thd-mismatch` on commit 0d3889d, which
 has the same circuits and benches, and the noise at every gain code
 (F6) from `signoff sim` on commit 300247f, the same circuits again.

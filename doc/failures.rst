@@ -930,22 +930,26 @@ the same step converges. The three tt samples are pending.
        gmin stepping, on a dac_range sample (two runs each, side by
        side).
      - 21.0 and 20.4 CPU s against 21.9 and 20.8 s. Not kept.
-   * - The same run measured three times: .ci/run on clean clones of
+   * - The same run measured four times: .ci/run on clean clones of
        commits 8c6c3af and 5fec212, whose circuits and benches are the
-       same, and of commit 89ead84, whose three co-simulated transients
-       keep only the vectors they read.
+       same, of commit 89ead84, whose three co-simulated transients
+       keep only the vectors they read, and of commit 3a10fc0, with the
+       logic bench's model at 0.5 us.
      - 6,466 CPU s against a reference of 10.23 s (632 units),
-       6,619 CPU s against 8.76 s (756 units), and 6,470 CPU s against
-       8.64 s (749 units), with the same figures in every row. The
-       reference deck runs alone before the sign-off; the first clone's run started seconds
-       after an aborted run was stopped, and its reference may have
-       shared the machine with that run's last processes, so the later
-       figures are the ones to hold against the aim of 650 units,
-       which is missed by about 100 units and stands in
-       signoff/pending. On this 8-core machine a calibration run takes
-       39 CPU s alone and 83 s among eight parallel runs, and the
-       calibration bench's 30 runs ran for 2,394 s in all (the time of
-       each run's ngspice, summed) of the channel's 6,315 CPU s.
+       6,619 CPU s against 8.76 s (756 units), 6,470 CPU s against
+       8.64 s (749 units) and 6,886 CPU s against 13.87 s (496 units),
+       with the same figures in every row. The reference deck runs
+       alone before the sign-off. The first clone's run started seconds
+       after an aborted run was stopped, so its reference may have
+       shared the machine with that run's last processes; the second
+       and third runs missed the aim of 650 units by about 100; and the
+       fourth run's reference took 13.87 s on the same machine, so the
+       reference, not the work, set its figure. The aim is not held in
+       every run and stands in signoff/pending. On this 8-core machine
+       a calibration run takes 39 CPU s alone and 83 s among eight
+       parallel runs, and the calibration bench's 30 runs ran for
+       2,394 s in all in the third run (the time of each run's ngspice,
+       summed) of the channel's 6,315 CPU s.
 
 7.3 THD with each sample's own trim
 ----------------------------------------------------------------
