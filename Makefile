@@ -159,17 +159,17 @@ records: rtl layout
 	signoff sim $(RECORD_CONFIG) record_release -j 3
 	signoff sim $(RECORD_CONFIG) electrode --at cdl=10p,30p,98p,300p,1n -j 3
 
+# Outside CI: THD at gain code 0 at output levels of 0.3 Vpp to 1 Vpp at
+# every corner, for the linear-range table of the datasheet
+thd-level: rtl layout
+	-signoff sim $(RECORD_CONFIG) thd_level --at level_vpp=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1 -j $(NUM_CORES)
+
 # Outside CI: THD at 1 Vpp at gain codes 1 to 4 on the ten tt calibration
 # samples, each with the trim that its own search found in the same run.
 # The table is written with its misses even when a sample fails, so the
 # simulation's status is ignored here and the script reports each miss.
 THD_RUNS := build/signoff/thd_mismatch
 THD_CPU  := build/thd_mismatch_cpu.txt
-
-# Outside CI: THD at gain code 0 at output levels of 0.3 Vpp to 1 Vpp at
-# every corner, for the linear-range table of the datasheet
-thd-level: rtl layout
-	-signoff sim $(RECORD_CONFIG) thd_level --at level_vpp=0.3,0.4,0.5,0.6,0.7,0.8,0.9,1 -j $(NUM_CORES)
 
 thd-mismatch: rtl layout
 	mkdir -p $(RECORDS)

@@ -22,8 +22,9 @@ if $opfailed = 0
   let supply = v(vdd)
   set supply_v = $&supply
   * The two codes below start from this operating point's solution as
-  * nodesets (the held set), so that their ops solve directly instead of
-  * by gmin stepping from scratch.
+  * nodesets (the held set). Their ops still need gmin stepping, but
+  * shorter: ten tt samples took 135 to 150 CPU s against 146 to 182 s
+  * without the nodesets, with the same figures.
   .include benches/include/recording_held.ngs
   reset
   alter vdhalf dc=0

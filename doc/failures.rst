@@ -902,8 +902,9 @@ the same step converges. The three tt samples are pending.
        of the search (62.5 uV).
    * - dac_range's second and third codes started from the first code's
        operating point as nodesets (the held set of the recording path).
-     - The same figures at tt, 160 CPU s against about 194 s for ten
-       samples; each op still went through gmin stepping.
+     - The same figures at tt, 135 and 150 CPU s against 146 and
+       182 s for ten samples in two pairs of runs side by side; each op
+       still went through gmin stepping, but shorter. Kept.
    * - Only the vectors that the checks and figures read saved in the
        calibration, function and spike transients.
      - 36.5 CPU s against 39.4 s for calibration tt sample 1 on an idle
