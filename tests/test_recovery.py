@@ -65,25 +65,13 @@ def test_gain_within_one_decibel_of_nominal(tmp_path, factor, recorded):
         assert "recovery: the spike at the latest delay is not recorded" in log
 
 
-def test_dead_channel_gives_no_figure(tmp_path):
-    log, values = run_deck(tmp_path, channel="0*v(in)")
+@pytest.mark.parametrize("change, why", [
+    ({"channel": "0*v(in)"}, "the spike at the latest delay is not recorded"),
+    ({"tran": "tran 100n 2m 0 250n"}, "the transient ends before the last spike"),
+    ({"drop": "let vin = v(in)\n"}, "a vector or a setting is missing"),
+    ({"drop": "let recovery_tolerance_db = 1\n"}, "a vector or a setting is missing"),
+], ids=["dead_channel", "short_transient", "missing_input", "missing_setting"])
+def test_gives_no_figure(tmp_path, change, why):
+    log, values = run_deck(tmp_path, **change)
     assert "recovery_ms" not in values
-    assert "recovery: the spike at the latest delay is not recorded" in log
-
-
-def test_short_transient_gives_no_figure(tmp_path):
-    log, values = run_deck(tmp_path, tran="tran 100n 2m 0 250n")
-    assert "recovery_ms" not in values
-    assert "recovery: the transient ends before the last spike" in log
-
-
-def test_missing_input_gives_no_figure(tmp_path):
-    log, values = run_deck(tmp_path, drop="let vin = v(in)\n")
-    assert "recovery_ms" not in values
-    assert "recovery: a vector or a setting is missing" in log
-
-
-def test_missing_setting_gives_no_figure(tmp_path):
-    log, values = run_deck(tmp_path, drop="let recovery_tolerance_db = 1\n")
-    assert "recovery_ms" not in values
-    assert "recovery: a vector or a setting is missing" in log
+    assert f"recovery: {why}" in log
