@@ -825,6 +825,17 @@ the same step converges. The three tt samples are pending.
      - ngspice reads $&recording_index inside a list index as the
        variable recording and a suffix.
      - An index vector without an underscore (slot).
+   * - After the held set replaced the dc path, two tests of
+       tests/test_recording.py failed: the latch test channel's two
+       paths agreed, and the reset state's message had changed.
+     - The held set pins the outputs of the test channel's ideal
+       controlled sources, which pinned its latch node through them, and
+       its held nodes that the test channel lacks floated, so the solve
+       fell to gmin stepping, which shunts the OTA gate.
+     - A test channel whose OTA gate keeps the value a solve starts it
+       from, outputs through transconductors and resistors, and a shunt
+       of 1 POhm on every node of the test deck; the message is checked
+       as the path now prints it.
    * - reltol set before the sweep was back at 1e-3 in the op path.
      - reset drops every option set in the control section.
      - The option is set again after reset.
@@ -910,6 +921,14 @@ the same step converges. The three tt samples are pending.
      - 36.5 CPU s against 39.4 s for calibration tt sample 1 on an idle
        machine, the same trim; offset_trim, function and spike_train at
        tt read the same figures as before.
+   * - KLU in place of Sparse 1.3 for the calibration transient (tt
+       sample 1).
+     - 78.7 CPU s against 84.3 s, but a trimmed offset of 193.6 mV
+       against 6.17 mV for the same sample. Not kept.
+   * - Gear integration for the calibration transient (tt sample 1,
+       with only the read vectors saved).
+     - 117.5 CPU s against 95.5 s for the trapezoidal rule, side by
+       side. Not kept.
    * - option itl1=1000 (direct Newton iterations before gmin stepping)
        and gminfactor of 30 and 100 on a dac_range sample.
      - 22.1, 14.4 and 15.4 CPU s against 14.3 s: Newton does not reach
