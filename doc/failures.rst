@@ -958,7 +958,9 @@ the same step converges. The three tt samples are pending.
      - 6,466 CPU s against a reference of 10.23 s (632 units),
        6,619 CPU s against 8.76 s (756 units), 6,470 CPU s against
        8.64 s (749 units) and 6,886 CPU s against 13.87 s (496 units),
-       with the same figures in every row. The reference deck runs
+       with the same figures in every row. A fifth run, of commit
+       3881b1b in a fresh clone beside ../shared, took 5,840 CPU s
+       against 7.90 s (739 units). The reference deck runs
        alone before the sign-off. The first clone's run started seconds
        after an aborted run was stopped, so its reference may have
        shared the machine with that run's last processes; the second
