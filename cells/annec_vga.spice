@@ -11,22 +11,32 @@ XMB0_1     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad
 XMB0_2     IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMB1_1     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 1 uA
 XMB1_2     VBN   IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMB2     VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ tail master, 1 uA
+XMB2_1     VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ tail master, 1 uA in two of the tails' fingers
+XMB2_2     VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMB3     VBNC  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 0.5 uA
 XMB4     VBNC  VBNC  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=8     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ long diode, sink Vds 0.18 V at every corner
-XMB5     VBPC  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 0.5 uA
+XMB5     VBPC  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 0.5 uA, one tail finger
 XMB6     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode, source Vsd 0.22 V to 0.31 V
 
 * ----------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------
-* tails of 2, 2 and 1.5 uA, wide for 0.1 V of Vds at 0 C
-* Ports 1 and 2 have one tail a side, joined by the degeneration below.
-XMT1_1     S1A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT1_2     S1B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT2_1     S2A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT2_2     S2B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=2     ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMT3     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=3     l=2     ad=0.87   as=0.87   pd=6.58   ps=6.58
+* Tails of 2, 2 and 1.5 uA in fingers of 0.5 uA, wide for 0.1 V of Vds at
+* 0 C. Ports 1 and 2 have one tail a side, joined by the degeneration
+* below. At codes 0 and 1 most of a tail's noise current leaves as a
+* differential one and is referred through the degenerated port, so each
+* side's tail is two 2/4 fingers, 16 um2, for its flicker noise.
+XMT1A_1    S1A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT1A_2    S1A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT1B_1    S1B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT1B_2    S1B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2A_1    S2A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2A_2    S2A   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2B_1    S2B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT2B_2    S2B   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT3_1     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT3_2     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMT3_3     S3    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * port 1, 16 um2 a device for offset
 XM1A     FA    INP   S1A   VSS  sky130_fd_pr__nfet_01v8     w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
@@ -94,33 +104,42 @@ XMCB     O1B   VBPC  FB    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=1     ad=1
 XMNA     O1A   VBNC  KA    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMNB     O1B   VBNC  KB    VSS  sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 * Each sink carries more than a port 2 device, so a cut-off port 2 at start-up cannot latch the stage.
-XMSA1    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA2    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA3    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA4    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA5    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA6    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSA7    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB1    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB2    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB3    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB4    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB5    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB6    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMSB7    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+* At codes 0 and 1 the sinks' noise is referred through the degenerated ports,
+* so they are 4 um long for their flicker noise; their gate area sets the pole
+* at CMC, which the common-mode feedback's doubled current keeps high.
+XMSA1    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA2    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA3    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA4    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA5    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA6    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSA7    KA    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB1    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB2    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB3    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB4    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB5    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB6    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSB7    KB    CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------
 * Common-mode feedback
 * ----------------------------------------------------------------------
 * The sense side feeds the sink master, so the loop closes through both stages.
-XMCT_1     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMCT_1     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58  $ 2 uA, for the diodes' transconductance at CMC
 XMCT_2     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMCT_3     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMCT_4     CT    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC1     CMC   CTR   CT    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ low Vsg leaves the tail saturated at 1.71 V and 0 C
 XMC2     CMD   VCM   CT    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMCM_1     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ sinks at 3.5 times
-XMCM_2     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMCD_1     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMCD_2     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCM_1     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ sinks at 1.75 times
+XMCM_2     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCM_3     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCM_4     CMC   CMC   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCD_1     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCD_2     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCD_3     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMCD_4     CMD   CMD   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1     l=4     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------
 * Second stage

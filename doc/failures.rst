@@ -1084,3 +1084,74 @@ Code 1 at fast_hot stays pending under thd_gain, and code 0 has the row
 thd_gain_code0, unmet and out of reach, with the three attempts of
 section 6.1 as its records (doc/records/thd_code0_attempt1.txt to
 thd_code0_attempt3.txt).
+
+7.5 Noise at code 0 with slow transistors at 70 C
+----------------------------------------------------------------
+
+The noise bench ran at tt, slow_cold and fast_hot only. On the slow_cold
+corner taken to 70 C (ss transistors, high passives, 1.71 V), code 0
+read 5.29 uVrms against at most 5 (`signoff sim` of the noise bench with
+the extracted VGA, commit a74dc91), and code 1 3.94 uVrms. The row
+noise_ap_slow_hot now runs that crossing at codes 0 and 1. A .noise run
+of the same deck with each device's share printed put 71 % of the noise
+power in the VGA: its sinks 34.8 %, its port tails 19.5 %, its folded
+sources 7.6 % and port 3 3.7 %, against 29.0 % for the LNA. At codes 0
+and 1 the triode chains divide the ports' transconductance by about five
+and three, so the first stage's current noise behind them is referred
+to the input through that smaller transconductance; a tail's noise also
+leaves mostly as a differential current once the chain splits its
+port's sources, where at codes 2 to 7 it is common mode. Both are
+flicker noise of nfets of 2 um2 and 4 um2 a finger.
+
+Each attempt below was run with `signoff sim` on working copies of
+commit a74dc91: the noise bench on the slow_cold corner at 70 C, codes 0
+and 1, and vga_loops at fast_hot, both on the extracted VGA. The common
+mode loop's margin, 64.26 deg at fast_hot before the change, is the
+figure that each attempt traded against.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Each port tail one device at w = 4, l = 4 in place of 2/2.
+     - 1.36 uA a tail against the master's 1 uA at tt (the narrow
+       master runs at another threshold), the folded branch short of
+       current and the VGA's output common mode 56 mV off VCM.
+   * - 2
+     - Tails, master, port 3 tail and the VBPC sink all built from
+       one 2/4 finger of 0.5 uA, two fingers a port side.
+     - 4.65 uVrms at code 0 and 3.71 uVrms at code 1; 63.74 deg.
+   * - 3
+     - Attempt 2 and the sinks at 2/4, with their diodes.
+     - 3.99 uVrms; 47.67 deg. Four times the gate area on CMC moves
+       that node's pole down, and the common-mode loop runs through it.
+   * - 4
+     - Attempt 2 and the sinks at 1/4.
+     - 4.08 uVrms; 54.97 deg (1.5/3: 4.17 uVrms, 55.94 deg).
+   * - 5
+     - Attempt 4 with five sinks a side and eight source fingers, one
+       finger of 0.5 uA less in each folded branch.
+     - 3.98 uVrms; 64.23 deg. At fast_hot the channel's noise bench
+       reached its reset state only by the transient fallback and
+       failed the LNA check, so it was left.
+   * - 6
+     - Attempt 4 with the common-mode feedback's tail and diodes
+       doubled: 2 uA and four diode fingers a side, so the sinks run at
+       1.75 times a diode and the diodes' transconductance at CMC
+       doubles.
+     - 4.08 uVrms at code 0 and 3.48 uVrms at code 1; 63.21 deg. Kept.
+   * - 7
+     - Attempt 6 with the tail fingers at 4/8.
+     - 3.87 uVrms; 58.98 deg: the wider row lengthens the wiring on
+       CMC.
+
+With attempt 6 the VGA's share at that corner falls to 65 % of a smaller
+total (sinks 25.9 %, tails 18.2 %, sources 9.5 %) and the LNA's is
+35.4 %. The tails keep their saturation margin (161 mV at slow_cold),
+the sinks keep 86 mV at slow_cold and 68 mV at fast_hot, and the
+common-mode feedback's tail 55 mV at slow_cold, from an operating point
+of the VGA alone. The supply current grows by the 1 uA of the common-mode
+feedback.
