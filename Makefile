@@ -176,10 +176,13 @@ thd-mismatch: rtl layout
 	-/usr/bin/time -f "%U %S" -o $(THD_CPU) signoff sim $(RECORD_CONFIG) thd_trimmed --corner tt -j $(NUM_CORES) --out $(THD_RUNS)
 	$(PYTHON) records/thd_mismatch.py $(THD_RUNS)/spec/thd_trimmed $(RECORDS)/thd_mismatch.txt --cpu $(THD_CPU)
 
+# signoff sim exits non-zero when a row misses at a swept gain that it
+# does not hold (gain_mid holds gain 5 alone), so its status is ignored
+# here; the plots fail on any run that wrote no curve.
 plots: rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	signoff sim $(CONFIG) passband --corner tt --at gain=0,1,2,3,4,5 -j 3
-	signoff sim $(CONFIG) noise --corner tt
+	-signoff sim $(CONFIG) passband --corner tt --at gain=0,1,2,3,4,5 -j 3
+	-signoff sim $(CONFIG) noise --corner tt
 	$(PYTHON) tools/plot_curves.py passband build/signoff/annec.sim.passband/spec/passband doc/plots/passband.png
 	$(PYTHON) tools/plot_curves.py gain_steps build/signoff/annec.sim.passband/spec/passband doc/plots/gain_steps.png
 	$(PYTHON) tools/plot_curves.py noise build/signoff/annec.sim.noise/spec/noise doc/plots/noise_density.png

@@ -45,9 +45,9 @@ The table below lists the findings of the first review.
      - serious
      - Input devices of 400 um2 (now w = 200, l = 2), Cs = 10 pF, loads
        of three 20 um gates in series.
-     - noise_ap at every corner. Today 3.00 uVrms at tt,
-       2.88 at slow_cold and 3.22 at fast_hot at gain 5, and 4.12, 4.35
-       and 4.23 uVrms at gain 0, where the degenerated VGA ports (D1)
+     - noise_ap at every corner. Today 2.98 uVrms at tt,
+       2.86 at slow_cold and 3.21 at fast_hot at gain 5, and 3.43, 3.46
+       and 3.61 uVrms at gain 0, where the degenerated VGA ports (D1)
        add their own noise.
    * - R3
      - band_low at fast_hot: gmin of 1e-12 S across each junction and
@@ -335,9 +335,9 @@ eight findings.
        comparator offset from the comparator deck.
      - offset_trim and the printed pedestal row at every corner.
        Today offset_trim is
-       24.1 mV at worst (fast_hot sample 4, held at -17.2 mV after the
-       search with a pedestal of -6.8 mV) over 30 samples, and the
-       pedestal spreads from -8.1 mV to 4.9 mV over them. The model record, with
+       12.1 mV at worst (tt sample 3, held at 10.7 mV after the
+       search with a pedestal of 1.5 mV) over 30 samples, and the
+       pedestal spreads from -7.9 mV to 4.7 mV over them. The model record, with
        the pedestal drawn, reads 24.7 mV at worst over 1,000 seeds a
        corner (fast_hot), and no seed over 30 mV.
    * - D4
@@ -348,7 +348,7 @@ eight findings.
        resistors under mismatch for the cmrr row, and the bench electrode
        figure printed beside it.
      - cmrr and cmrr_electrode over ten samples. Today cmrr reads
-       94.3 dB to 109.2 dB and the bench electrode 43.7 dB to 43.9 dB,
+       94.4 dB to 108.5 dB and the bench electrode 43.7 dB to 43.9 dB,
        every sample printing.
    * - D5
      - 10 mV of 1 kHz ripple on VDD read as 59 uV at the input (44.6 dB),
@@ -424,8 +424,8 @@ its five findings.
      - Degeneration only at codes 0 and 1. Port 3 and the DAC stay scaled
        to the undegenerated ports, and the trim runs at code 5.
      - dac_range and offset_trim at every corner. Today dac_range is
-       0.158, 0.155 and 0.165 (sigma, tt, slow_cold, fast_hot) and
-       offset_trim 24.1 mV at worst.
+       0.172, 0.168 and 0.180 (sigma, tt, slow_cold, fast_hot) and
+       offset_trim 12.1 mV at worst.
    * - E3
      - A DAC range of four sigma at tt breaks dac_range at fast_hot, and
        the step alone cannot reach 20 mV.
@@ -433,8 +433,8 @@ its five findings.
      - Half range near five sigma at tt, and the pedestal cut as the main
        lever. The pedestal spread fell from 5.2 mV to 3.9 mV sigma at tt,
        against an aim of 1.5 mV (design failures section 6.4).
-     - dac_range and the printed pedestal row. Today dac_range 0.165 at
-       fast_hot, the pedestal -3.2 mV to 4.7 mV over the ten tt
+     - dac_range and the printed pedestal row. Today dac_range 0.180 at
+       fast_hot, the pedestal -3.2 mV to 4.6 mV over the ten tt
        samples.
    * - E4
      - The chains are not linear at the new swing and would clamp the LNA
@@ -525,7 +525,7 @@ this channel). The table below lists those findings.
        (section 4.4). The VGA was opened once for F7 (ports 1 and 2 at
        W/L 3/6), which broke dac_range and was taken out; no other
        degeneration was tried.
-     - noise_ap at codes 0 and 5. Today noise_ap at code 0 reads 4.12, 4.36 and 4.23 uVrms (tt, slow_cold, fast_hot), and codes 2 to 5 2.88 uVrms to 3.22 uVrms (datasheet, section 4.4).
+     - noise_ap at codes 0 and 5, and noise_ap_slow_hot at codes 0 and 1 (H1). Today noise_ap at code 0 reads 3.43, 3.46 and 3.61 uVrms (tt, slow_cold, fast_hot), and codes 2 to 5 2.86 uVrms to 3.21 uVrms (datasheet, section 4.4).
    * - F7
      - No row held THD under mismatch, and the VGA alone at code 2 fell
        from -53.2 dB to -34.2 dB with a port 3 imbalance.
@@ -536,13 +536,13 @@ this channel). The table below lists those findings.
        met code 2 on the three worst samples but took dac_range to
        0.310 and was taken out (design failures, section 7.3).
      - The record doc/records/thd_mismatch.txt and the pending row
-       thd_trimmed_code2. Today, on commit 0d3889d, code 2 misses in all ten samples (-24.8 dB to -38.0 dB), codes 1 and 3 in three samples each (-39.0 dB and -36.2 dB at worst), and code 4 holds (-43.4 dB at worst).
+       thd_trimmed_code2. Today, on commit 31fec88, code 2 misses in nine of ten samples (-27.7 dB to -39.7 dB), code 3 in two (-37.7 dB at worst), code 1 in one (-39.4 dB), and code 4 holds (-44.8 dB at worst).
    * - G1
      - A fault on a pending row cannot be judged.
      - serious
      - The wells-on-VDD fault was built once psrr was met, and the
        degeneration fault is judged by thd_vga_block on the VGA alone.
-     - The faults stage of the sign-off run. Today the six planted faults are caught: the wells on VDD by psrr (43.94 dB at slow_cold), the ports without degeneration by thd_vga_block (-23.29 dB), the quarter Miller capacitors by pm_vga_cmfb_block (34.97 deg), the doubled Cf by gain_mid (64.23 dB) and model_gain (6.06 dB), and the inverted search by logic_bench.
+     - The faults stage of the sign-off run. Today the six planted faults are caught: the wells on VDD by psrr (43.94 dB at slow_cold), the ports without degeneration by thd_vga_block (-20.81 dB), the quarter Miller capacitors by pm_vga_cmfb_block (30.09 deg), the doubled Cf by gain_mid (64.23 dB) and model_gain (6.06 dB), and the inverted search by logic_bench.
    * - G2
      - Wells on the tail leave no swing at fast_hot.
      - serious
@@ -561,6 +561,11 @@ this channel). The table below lists those findings.
        edges, and the function and spike benches on a pulse clock
        (design failures, section 7.2).
      - The CPU time that .ci/run prints. Today 6,886 CPU s, 496 reference units of 13.87 s: 6,679 s for the channel (1,047 s of wall time on 8 cores, faults 225 s of it) and 207 s for the drawn VGA (81 s). Four clean-clone runs of the same figures took 6,466 s to 6,886 s against references of 8.64 s to 13.87 s, 496 to 756 units, so the aim of 650 is not held in every run (pending).
+   * - H1
+     - Code 0 read 5.29 uVrms with slow transistors at 1.71 V and 70 C, untested.
+     - serious
+     - Longer VGA tails and sinks, CMFB current doubled (design failures, section 7.5).
+     - noise_ap_slow_hot, codes 0 and 1. Today 4.08 uVrms at code 0.
 
 7. Figures
 ================================================================

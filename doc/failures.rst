@@ -1036,6 +1036,11 @@ in samples 3, 6 and 7 (-39.0 dB and -36.2 dB at worst), and code 4 held
 after a trim found at code 5. The miss stands in signoff/pending as
 thd_trimmed.
 
+With the longer tails and sinks of section 7.5, `make thd-mismatch` on
+commit 31fec88 read code 2 at -27.7 dB at worst, missing in nine of the
+ten samples, code 3 in samples 1 and 9 (-37.7 dB at worst), code 1 in
+sample 1 (-39.4 dB), and code 4 held (-44.8 dB at worst).
+
 7.4 Codes 0 and 1 at fast_hot
 ----------------------------------------------------------------
 
