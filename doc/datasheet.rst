@@ -89,9 +89,15 @@ value.
 The table below gives the DAC step at the output at maximum gain, the
 mean half range of the ten dac_range samples over 32.5 steps, and the
 release pedestal, the step of the output as the chains turn off after
-the search, over the ten calibration samples. Both come from the sign-off run of section 4.1.
-The search leaves the output within about half a step plus the
-comparator's offset, and the pedestal adds to it.
+the search, over the ten calibration samples. Both come from the
+sign-off run of section 4.1. The search leaves the output within about
+half a step plus the comparator's offset, and the pedestal adds to it.
+At 70 C the output then leaves this range after every release, for a
+time set by the lower band edge. The pair's well, switched to VDD in
+reset, settles back below VDD, and the unequal impedances of the
+recording and reference electrodes turn the resulting common-mode step
+at the LNA inputs into a differential one. The offset_trim row is read
+160 us to 190 us after the release.
 
 ==========================  =========  =========  =========
 Figure                      tt         slow_cold  fast_hot
@@ -138,6 +144,9 @@ Reset release, electrode settled                 86.8 us    89.9 us    83.6 us
 Supply ramp, VMOSR released 0.5 ms later         7.75 s     7.86 s     5.80 s
 Supply ramp, VMOSR held at VSS for 6 s           6.0 s      6.0 s      6.0 s
 ===============================================  =========  =========  =========
+
+At 70 C the output baseline still moves after this time, as section 3.2
+describes.
 
 The electrode sets the time after a supply ramp. As the LNA inputs rise
 from VSS to VCM, about 80 mV is coupled through Cs onto the electrode
@@ -512,6 +521,10 @@ the circuits of commit 31fec88).
 
 .. image:: plots/gain_steps.png
    :width: 70%
+
+The gain steps are those of the channel without mismatch. Under mismatch
+the step from code 1 to code 2 spreads, because ports 1 and 2 are
+degenerated at codes 0 and 1 only, and it can leave 6 dB +- 0.5 dB.
 
 4.6 Chain resistance
 ----------------------------------------------------------------
