@@ -16,7 +16,7 @@ XMB2_2     VBN   VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad
 XMB3     VBNC  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 0.5 uA
 XMB4     VBNC  VBNC  VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=8     ad=0.145  as=0.145  pd=1.58   ps=1.58    $ long diode, sink Vds 0.18 V at every corner
 XMB5     VBPC  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8     w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 0.5 uA, one tail finger
-XMB6     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode, source Vsd 0.22 V to 0.31 V
+XMB6     VBPC  VBPC  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1     l=8     ad=0.29   as=0.29   pd=2.58   ps=2.58    $ long diode, source Vsd 0.24 V to 0.30 V
 
 * ----------------------------------------------------------------------
 * First stage
@@ -76,8 +76,8 @@ XM3A     FA    TRP   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0
 XM3B     FB    TRN   S3    VSS  sky130_fd_pr__nfet_01v8     w=1.2   l=8     ad=0.348  as=0.348  pd=2.98   ps=2.98
 
 * Folded branches, sources of 4.2 uA to 4.4 uA and cascodes of 1.6 uA to
-* 1.7 uA over the corners. The sources sit 53 mV above saturation at
-* slow_cold, 67 mV at tt.
+* 1.7 uA over the corners. The sources sit 72 mV above saturation at
+* slow_cold, 77 mV at tt.
 * The lvt current per width falls with width, so every source on IB, its master
 * included, is built from the same W/L = 2/4 finger. The sources set most of the VGA
 * offset (218 mV sigma at the output at 30 dB with 1/2 fingers), hence 8 um2 a finger.

@@ -36,8 +36,8 @@ The table below lists the findings of the first review.
      - fatal
      - Input pair and pseudo-resistors in pfet_01v8_lvt.
      - band_high and function at slow_cold, and the LNA input check in
-       every bench with the LNA. Today band_high is 15,641 Hz and
-       function -0.06 dB at slow_cold, and the input check passes
+       every bench with the LNA. Today band_high is 14,263 Hz (gain 5)
+       and function -0.03 dB at slow_cold, and the input check passes
        at every corner.
    * - R2
      - noise_ap at fast_hot: the flicker of a 100 um2 pfet put the first
@@ -57,8 +57,8 @@ The table below lists the findings of the first review.
      - Cf near 100 fF (90.6 fF), four-device chains with their junctions
        drawn, gmin = 1e-15 S in every bench with the LNA. The chains are
        now biased by the replica driver of C1.
-     - band_low at every corner. Today 0.17 Hz at tt,
-       0.16 Hz at slow_cold and 0.84 Hz at fast_hot.
+     - band_low at every corner. Today 0.103 Hz at tt,
+       0.081 Hz at slow_cold and 0.789 Hz at fast_hot.
    * - R4
      - VGA operating point: a CMFB that drove only the second-stage
        loads left the folded-cascode outputs free to run to a rail.
@@ -66,8 +66,8 @@ The table below lists the findings of the first review.
      - The CMFB amplifier drives the first-stage sinks, so one
        common-mode loop runs through both stages.
      - startup and pm_vga_cmfb at every gain. Today startup is
-       10.8 us at worst (limit 100 us) and pm_vga_cmfb
-       64.1 deg at worst.
+       14.2 us at worst (limit 100 us) and pm_vga_cmfb
+       63.1 deg at worst.
    * - R5
      - dac_range at fast_hot: the DAC half range fell below four sigma
        of the untrimmed offset with res_high_po 13% low, and port 3 was
@@ -77,8 +77,8 @@ The table below lists the findings of the first review.
        9, range taken from codes 0 and 63. The VGA's folded sources were
        later enlarged, because they had set most of the offset.
      - dac_range at every corner. Today the sigma of raw_to_range is
-       0.235 at worst (fast_hot), against 0.25, with the half range near
-       five sigma at tt (E3).
+       0.180 at worst (fast_hot), against 0.25, and 0.172 at tt, where
+       the half range was sized near five sigma (E3).
    * - R6
      - offset_trim at slow_cold: a sign-only search leaves up to one
        step, and binary carries add their own error.
@@ -87,7 +87,7 @@ The table below lists the findings of the first review.
      - offset_trim at every corner, and the logic bench, which checks
        every final code of 584 searches against the model's right code
        within the rounding that HALF gives. Today the residual before
-       the release is within 10.9 mV over all 30 samples, the logic
+       the release is within 10.7 mV over all 30 samples, the logic
        bench finds no failure (1,168 with the planted inverted decision), and the modelled residual
        before the release is 17.7 mV at worst over 1,000 seeds a corner.
    * - R7
@@ -97,7 +97,7 @@ The table below lists the findings of the first review.
      - The search runs with VMOSR at VSS, and the pseudo-resistor gates
        then ramp to their recording bias over about 70 us.
      - offset_trim after the release in the calibration bench. Today
-       12.8 mV at worst (slow_cold sample 2), against 30 mV.
+       12.1 mV at worst (tt sample 3), against 30 mV.
    * - R8
      - Gain code 0 at 1 Vpp: each DDA port sees the whole output swing
        and compresses beyond about 0.2 Vpp.
@@ -105,7 +105,7 @@ The table below lists the findings of the first review.
      - The datasheet states the linear range at each gain.
      - thd at maximum gain, and the model's THD record from 1 Hz to
        5 kHz at every gain at its stated level. Today thd is
-       -67.9 dB at worst, and D1 adds THD at every gain code. On the extracted VGA the stated range is
+       -66.2 dB at worst (fast_hot), and D1 adds THD at every gain code. On the extracted VGA the stated range is
        0.15 Vpp at 0 dB, 0.20 Vpp at 6 dB and 1 Vpp from 12 dB upward,
        and the model holds -40.4 dB at worst at those levels.
    * - R9
@@ -116,7 +116,7 @@ The table below lists the findings of the first review.
        afterwards. Small-signal benches hold the latch in the state a
        pulse leaves.
      - power, and the latch state printed by the calibration bench.
-       Today power is 69.0 uW and every transient bench finds the
+       Today power is 70.9 uW and every transient bench finds the
        latch at a rail after the pulse.
    * - R10
      - The whole sign-off run: the CPU table left out the planted faults,
@@ -126,10 +126,10 @@ The table below lists the findings of the first review.
      - function, spikes and calibration start from the operating point
        with VMOSR at VSS and run the logic clock only during the search.
      - .ci/run prints the wall time and CPU time of each sign-off run
-       and their sum against 9,000 CPU seconds. Today 8,191 CPU s in all:
-       8,071 s (2,016 s of wall time on 8 cores) for the channel, planted
-       faults, the model, the logic bench and the flow included, and
-       120 s (45 s) for the drawn VGA.
+       and their sum in reference units against a budget of 900. Today
+       2,770 CPU s in all: 2,654 s (516 s of wall time on 8 cores) for
+       the channel, planted faults, the model, the logic bench and the
+       flow included, and 116 s (43 s) for the drawn VGA.
 
 2. Second review
 ================================================================
@@ -156,7 +156,7 @@ The table below lists the three cases of the second reading.
        area, and each well now sits on its own side's LNA output (C3).
      - offset_trim, with the P-side well leaking a tenth more than its
        kit junction from the reset operating point on. Today
-       12.8 mV at worst (see D6).
+       12.1 mV at worst (see D6).
    * - S2
      - pm_lna in reset and calibration: with VMOSR at VSS the turned-on
        pseudo-resistor puts a pole near 20 kHz and leaves about 10
@@ -165,7 +165,7 @@ The table below lists the three cases of the second reading.
      - The output load capacitor of the LNA has 0.86 MOhm of res_high_po
        in series, a zero near 60 kHz.
      - pm_lna, the worst margin over reset and six states along the
-       release. Today 72.7 deg at worst (fast_hot).
+       release. Today 67.2 deg at worst (fast_hot).
    * - S3
      - The search took one decision a bit while the noise check assumed a
        majority of three. VGA and DAC noise at the output is about
@@ -206,9 +206,9 @@ around the release. The table below lists its seven findings.
        VCM that carry a current taken from IB. VMOSR only selects reset
        or recording.
      - band_low, band_high, noise_ap, thd and pm_lna at every corner.
-       Today band_low is 0.84 Hz at worst and every LNA row
-       has a figure at every corner. Chain resistance 10.2,
-       8.8 and 13.6 TOhm at tt, slow_cold and fast_hot.
+       Today band_low is 0.789 Hz at worst, and each of these rows
+       has a figure at every corner. Chain resistance 17.3,
+       17.8 and 17.9 TOhm at tt, slow_cold and fast_hot.
    * - C2
      - Replica current sized at fast_hot: the chain is 4 Ut / I_F and
        lowest at 0 C, so it would give 1.23 Hz at slow_cold. A replica
@@ -218,8 +218,8 @@ around the release. The table below lists its seven findings.
      - I_F sized at slow_cold. Junction sidewall conductance at 70 C
        took the margin, so the unit current is about 15 fA. The reset has its own nfet switch to VSS.
      - band_low at slow_cold and fast_hot, startup. Today band_low is
-       0.16 Hz at slow_cold and 0.84 Hz at fast_hot against 1 Hz,
-       and startup 10.8 us at worst.
+       0.081 Hz at slow_cold and 0.789 Hz at fast_hot against 1 Hz,
+       and startup 14.2 us at worst.
    * - C3
      - Well leakage through the TOhm chains: each well on its own source
        leaked 10.7 fA at 70 C through the chain, 40 mV or more from
@@ -229,7 +229,7 @@ around the release. The table below lists its seven findings.
      - Each chain in one well on its own side's LNA output. The return
        drains are gone.
      - offset_trim at every corner with unequal well leakage, and the
-       input check at fast_hot. Today offset_trim is 12.8 mV at worst.
+       input check at fast_hot. Today offset_trim is 12.1 mV at worst.
        The injection no longer reaches the offset (D6).
        The old drift between operating points read -0.16 mV to
        +0.18 mV on eight tt samples of earlier versions of this LNA, so
@@ -244,7 +244,7 @@ around the release. The table below lists its seven findings.
        gate ramp of about 70 us.
      - offset_trim after the release at every corner, with offset_raw
        and the pedestal beside it. Today the release moves the output by
-       10.3 mV at worst, and offset_raw spans 22.6 mV to 309.7 mV. The model's
+       7.9 mV at worst, and offset_raw spans 1.7 mV to 218.6 mV. The model's
        calibration record over 1,000 seeds a corner, with comparator
        and reset noise and the pedestal, reads 24.7 mV at worst, and a 100 uV spike
        during the search moves no code in 100 seeds a corner. The same
@@ -257,8 +257,8 @@ around the release. The table below lists its seven findings.
        and an operating-point check of the pair's and cascode's
        drain-source margins.
      - function at fast_hot and the margin check in every bench with
-       the LNA. Today function is -0.05 dB at fast_hot, with a
-       pair margin of 98 mV to 110 mV and a cascode margin of 116 mV to
+       the LNA. Today function is 0.19 dB at fast_hot, with a
+       pair margin of 98 mV to 126 mV and a cascode margin of 115 mV to
        362 mV over the nominal runs of every bench with the LNA. The crossing at fast
        and hot with 1.71 V holds the LNA's pass band (0.69 Hz).
    * - C6
@@ -267,7 +267,7 @@ around the release. The table below lists its seven findings.
      - serious
      - Every device with m carries mult of the same value.
      - dac_range and offset_raw at every corner. Today dac_range is
-       0.235 at worst.
+       0.180 at worst.
    * - C7
      - Operating points at the nominal VMOSR depended on the solver's
        path: one sample read -40.2 mV and +10.5 mV under two settings, and
@@ -278,9 +278,9 @@ around the release. The table below lists its seven findings.
        operating point at the nominal VMOSR, which fails the bench when
        an output moves by more than 1 mV.
      - The op checks, and no transient-fallback note in the sign-off
-       run. Today the second solve agrees within 0.1 mV in every
-       nominal run, but the passband and cmrr samples under mismatch
-       fail it or fall back in 11 of 30 and 4 of 10 runs (D2, D4).
+       run. Today the second solve agrees within 0.2 mV in every
+       nominal run and within 0.4 mV in every passband and cmrr sample
+       under mismatch, and no run falls back (F1).
 
 4. Review of the signed-off channel
 ================================================================
@@ -312,9 +312,9 @@ eight findings.
      - thd_gain at codes 0 to 4 at every corner, and the planted fault
        of the ports without degeneration (now on thd_vga_block). Today
        thd_gain meets -40 dB at codes 1 to 4 at tt and slow_cold
-       (-43.6 dB at worst, code 2 at slow_cold) and at codes 2 to 4 at
-       fast_hot. Code 0, in the row thd_gain_code0, reads -37.8 dB at tt
-       and -52.3 dB at slow_cold, and codes 0 and 1 print no figure at
+       (-43.8 dB at worst, code 2 at slow_cold) and at codes 2 to 4 at
+       fast_hot. Code 0, in the row thd_gain_code0, reads -37.7 dB at tt
+       and -52.0 dB at slow_cold, and codes 0 and 1 print no figure at
        fast_hot, where the LNA cascode leaves saturation at the swing
        peak (pending, code 0 out of reach).
    * - D2
@@ -387,7 +387,7 @@ eight findings.
        devices were called long.
      - minor
      - Comments give what the operating point shows: sources of 4.2 uA
-       to 4.4 uA at 0.22 V to 0.31 V, 53 mV above saturation at
+       to 4.4 uA at 0.24 V to 0.30 V, 72 mV above saturation at
        slow_cold, and the latch devices' area.
      - Reading, with the operating points of the VGA at the three
        corners on its schematic.
@@ -415,8 +415,8 @@ its five findings.
        body bias was tried three times and does not close fast_hot
        (design failures section 6.1).
      - thd_gain_code0, out of reach, and the LNA margin check at the
-       swing peak in the THD decks. Today code 0 reads -37.8 dB at tt,
-       and the cascode margin at the swing peak is -74.7 mV at fast_hot.
+       swing peak in the THD decks. Today code 0 reads -37.7 dB at tt,
+       and the cascode margin at the swing peak is -74.2 mV at fast_hot.
    * - E2
      - Degenerated ports would multiply the offset that six bits must
        cover.
@@ -480,7 +480,7 @@ this channel). The table below lists those findings.
        the held set of recording.spice). Every check passes only on a
        comparison that holds, and the LNA check sums the values that a
        NaN anywhere in the solve reaches (design failures, section 7.1).
-     - Every channel bench with samples. Today every sample run of calibration (30), cmrr (10), comparator (75), dac_range (30) and passband (30) prints a figure, as the run counts after its verdict, and no bench notes the transient fallback; op_agree_mv is 0.44 mV at worst over the cmrr samples at tt and 0.46 mV over the passband runs.
+     - Every channel bench with samples. Today every sample run of calibration (30), cmrr (10), comparator (75), dac_range (30) and passband (30) prints a figure, as the run counts after its verdict, and no bench notes the transient fallback; op_agree_mv is 0.32 mV at worst over the cmrr samples at tt and 0.38 mV over the passband runs.
    * - F2
      - Supply ripple reached the OTA gates through the pair's
        gate-to-well capacitance: psrr 44.6 dB at tt. Wells on the tail
@@ -501,7 +501,7 @@ this channel). The table below lists those findings.
      - The replica split in halves on the two LNA outputs, each through
        4 MOhm, at 0.68 of the earlier replica current, with 6 pF on the
        replica gate (design failures, section 6.3).
-     - band_low_mismatch over ten samples at every corner. Today 0.069 Hz to 0.137 Hz at tt, 0.051 Hz to 0.114 Hz at slow_cold and 0.723 Hz to 0.907 Hz at fast_hot, every sample printing, against the aim of 0.8 Hz at fast_hot, which the median (0.782 Hz) meets and the worst sample does not.
+     - band_low_mismatch over ten samples at every corner. Today 0.069 Hz to 0.137 Hz at tt, 0.051 Hz to 0.114 Hz at slow_cold and 0.723 Hz to 0.907 Hz at fast_hot, every sample printing, against the aim of 0.8 Hz at fast_hot, which the median (0.784 Hz) meets and the worst sample does not.
    * - F4
      - The blanking row printed the bench's spike schedule (0.199 ms),
        not the recovery.
@@ -550,7 +550,7 @@ this channel). The table below lists those findings.
        fast_hot still miss, and code 0 has a row of its own, out of
        reach with three recorded attempts (design failures, sections
        6.1 and 7.4).
-     - thd_gain and thd_gain_code0. Today thd_gain reads -53.7 dB to -62.9 dB at codes 1 to 4 at tt, -43.6 dB to -61.5 dB at slow_cold, -45.2 dB to -62.8 dB at codes 2 to 4 at fast_hot, and code 1 at fast_hot prints no figure (cascode -3.1 mV at the peak); thd_gain_code0 reads -37.8 dB at tt and -52.3 dB at slow_cold, and no figure at fast_hot (cascode -74.7 mV).
+     - thd_gain and thd_gain_code0. Today thd_gain reads -46.1 dB to -63.0 dB at codes 1 to 4 at tt, -43.8 dB to -61.8 dB at slow_cold, -45.0 dB to -62.7 dB at codes 2 to 4 at fast_hot, and code 1 at fast_hot prints no figure (cascode -2.7 mV at the peak); thd_gain_code0 reads -37.7 dB at tt and -52.0 dB at slow_cold, and no figure at fast_hot (cascode -74.2 mV).
    * - G5
      - The run-time budget could not hold as divided: about 1,300
        reference units in an idle run.
@@ -560,7 +560,7 @@ this channel). The table below lists those findings.
        each, the comparator's transients with longer steps between
        edges, and the function and spike benches on a pulse clock
        (design failures, section 7.2).
-     - The CPU time that .ci/run prints. Today 6,886 CPU s, 496 reference units of 13.87 s: 6,679 s for the channel (1,047 s of wall time on 8 cores, faults 225 s of it) and 207 s for the drawn VGA (81 s). Four clean-clone runs of the same figures took 6,466 s to 6,886 s against references of 8.64 s to 13.87 s, 496 to 756 units, so the aim of 650 is not held in every run (pending).
+     - The CPU time that .ci/run prints. Today 2,770 CPU s, 572 reference units of 4.84 s: 2,654 s for the channel (516 s of wall time on 8 cores, faults 93 s of it) and 116 s for the drawn VGA (43 s). Five clean-clone runs of the earlier figures took 5,840 CPU s to 6,886 CPU s against references of 7.90 s to 13.87 s, 496 to 756 units, so the aim of 650 units is not held in every run (pending).
    * - H1
      - Code 0 read 5.29 uVrms with slow transistors at 1.71 V and 70 C, untested.
      - serious
@@ -570,23 +570,22 @@ this channel). The table below lists those findings.
 7. Figures
 ================================================================
 
-Every figure of today comes from .ci/run on a clean clone of commit
-3a10fc0 (2026-12-21), with an empty HOME and CI=true: SIGNOFF PASS for
-the drawn VGA and SIGNOFF OPEN for the channel, whose open items are
-thd_gain (code 1 at fast_hot) and thd_gain_code0, both on the pending
-list, in 6,886 CPU s (496 reference units of 13.87 s). Its figures are
-those of the runs of commits 8c6c3af and 89ead84, value for value; the
-commits between them change documents, test helpers, the vectors that
-three transients keep and the logic bench's model step. The THD under
-mismatch (F7) comes from `make thd-mismatch` on commit 0d3889d, which
-has the same circuits and benches, and the noise at every gain code
-(F6) from `signoff sim` on commit 300247f, the same circuits again.
-The modelled residuals and the spike
+Every figure of today comes from `make signoff` on commit 31fec88
+(2026-12-22) unless another run is named below. That run gave SIGNOFF
+PASS for the drawn VGA and SIGNOFF OPEN for the channel, whose open
+items are thd_gain (code 1 at fast_hot) and thd_gain_code0 (fast_hot),
+both on the pending list, in 2,770 CPU s (572 reference units of
+4.84 s). The THD under mismatch (F7) comes from `make thd-mismatch` on
+commit 31fec88, and the noise at every gain code (F6 and H1) from
+`signoff sim` on the same commit. The modelled residuals and the spike
 come from `make model-calibration` on commit 54b3512, the THD levels
-from `make model-thd` on the tt parameters of commit b4daeb3, and the
-crossing figure of C5 from `make crossings` on commit 12f57ba. The
-failing cases of D1 to D8 quote the review's own runs of the signed-off
-channel, those of F1 to F7 and G1 to G5 the review of the repairs and of
-its work orders, and those of R1 to C7 the first cut's sign-off run of commit
-5ad9f00 and, for C4, the release probes made on the calibration deck at
-tt while the gate ramp was chosen.
+from `make model-thd` on the tt parameters of commit b4daeb3, the
+crossing figure of C5 from `make crossings` on commit 12f57ba, and the
+time to record of D7 from `make records` on commit 6e35480. The earlier
+run times of G5 come from .ci/run on clean clones of commits 8c6c3af,
+5fec212, 89ead84, 3a10fc0 and 3881b1b (design failures, section 7.2).
+The failing cases of D1 to D8 quote the review's own runs of the
+signed-off channel, those of F1 to F7 and G1 to G5 the review of the
+repairs and of its work orders, and those of R1 to C7 the first cut's
+sign-off run of commit 5ad9f00 and, for C4, the release probes made on
+the calibration deck at tt while the gate ramp was chosen.

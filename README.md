@@ -105,16 +105,15 @@ is simulated. `signoff/annec_vga.toml` holds the drawn VGA core alone:
 DRC in Magic and the kit's KLayout deck, LVS, and its gain steps on the
 extracted netlist.
 
-`.ci/run` on a clean clone of commit 3a10fc0 took 6,886 CPU s, 496
-reference units of 13.87 s against the budget of 900: 6,679 s for the
-channel (1,047 s of wall time on 8 cores) and 207 s for the drawn VGA
-(81 s). The reference deck itself took 8.64 s to 13.87 s in four runs on
-this machine, while the sign-off took 6,466 s to 6,886 s, so the same
-work printed 496 to 756 units; the aim of 650 units that this channel's
-input stage was given is not held in every run and stands in
+`make signoff` on commit 31fec88 took 2,770 CPU s, 572 reference units of
+4.84 s against the budget of 900: 2,654 s for the channel (516 s of wall
+time on 8 cores) and 116 s for the drawn VGA (43 s). Five clean-clone runs
+of `.ci/run` on the earlier VGA took 5,840 s to 6,886 s against references
+of 7.90 s to 13.87 s, 496 to 756 units, so the aim of 650 units that this
+channel's input stage was given is not held in every run and stands in
 `signoff/pending`. After the channel's verdict the run prints, for each
-bench with mismatch samples, how many sample runs printed no figure;
-none did.
+bench with mismatch samples, how many sample runs printed no figure; none
+did.
 
 ## 3. Use
 
