@@ -187,8 +187,9 @@ plots: rtl layout
 	$(PYTHON) tools/plot_curves.py gain_steps build/signoff/annec.sim.passband/spec/passband doc/plots/gain_steps.png
 	$(PYTHON) tools/plot_curves.py noise build/signoff/annec.sim.noise/spec/noise doc/plots/noise_density.png
 
+# RUN_COMMIT names the commit of the run, where it is not the checkout's.
 table:
-	$(PYTHON) tools/results_table.py signoff/annec.limits.toml build/signoff/annec/spec README.md doc/datasheet.rst $(CONFIG)
+	RUN_COMMIT=$(RUN_COMMIT) $(PYTHON) tools/results_table.py signoff/annec.limits.toml build/signoff/annec/spec README.md doc/datasheet.rst $(CONFIG)
 
 clean:
 	rm -rf build

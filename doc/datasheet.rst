@@ -316,7 +316,7 @@ cmrr_electrode     slow_cold  -         -         -         dB     printed     n
 cmrr_electrode     fast_hot   -         -         -         dB     printed     not run
 band_low_mismatch  tt         0.06873   0.1031    0.1374    Hz     <= 1        channel, VGA extracted
 band_low_mismatch  slow_cold  0.05101   0.08031   0.1141    Hz     <= 1        channel, VGA extracted
-band_low_mismatch  fast_hot   0.7235    0.7856    0.9074    Hz     <= 1        channel, VGA extracted
+band_low_mismatch  fast_hot   0.7235    0.7839    0.9074    Hz     <= 1        channel, VGA extracted
 pedestal           tt         -3.249    0.529     4.573     mV     printed     channel, VGA extracted
 pedestal           slow_cold  -2.189    0.5775    3.227     mV     printed     channel, VGA extracted
 pedestal           fast_hot   -7.863    -2.366    4.732     mV     printed     channel, VGA extracted

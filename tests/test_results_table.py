@@ -57,6 +57,16 @@ def test_values_by_corner(tmp_path):
     assert values["band_high"]["corners"]["slow_cold"] == [15000]
 
 
+def test_a_run_printed_twice_counts_once(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "low,fast_hot sample 1,0.7357058,Hz,schematic\n"
+                    "low,fast_hot sample 1,0.735706,Hz,schematic\n"
+                    "low,fast_hot sample 2,0.79,Hz,schematic\n")
+    values = results_table.load_values(path)
+    assert values["low"]["corners"]["fast_hot"] == [0.7357058, 0.79]
+
+
 @pytest.mark.parametrize("text", ["row,where\nnoise_ap,tt\n",
                                   "row,where,value,unit,netlist\nnoise_ap,tt,abc,uV,schematic\n",
                                   "row,where,value,unit,netlist\nnoise_ap,tt,nan,uV,schematic\n",

@@ -7,6 +7,7 @@ README.md and doc/datasheet.rst, between their results markers."""
 import csv
 import datetime
 import math
+import os
 import pathlib
 import statistics
 import subprocess
@@ -46,7 +47,10 @@ def project_rows(config_path):
 
 def load_values(values_path):
     """Values of each row by corner, from the run's values.csv."""
-    values = {}
+    # A bench that prints a figure twice (meas and echo) lists that run
+    # twice; each run counts once, with its first value, so that the
+    # median is not weighted towards the runs printed twice.
+    values, seen = {}, set()
     with open(values_path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
@@ -61,6 +65,9 @@ def load_values(values_path):
                 raise TableError(f"{values_path}: {record['row']} has the value {record['value']!r}") from None
             if not math.isfinite(value):
                 raise TableError(f"{values_path}: {record['row']} has the value {record['value']!r}")
+            if (record["row"], record["where"]) in seen:
+                continue
+            seen.add((record["row"], record["where"]))
             entry = values.setdefault(record["row"], {"corners": {}})
             entry["corners"].setdefault(where[0], []).append(value)
     return values
@@ -195,6 +202,9 @@ def replace_between(text, begin, end, block, name, gap=""):
 
 
 def commit():
+    # The run may be older than the checkout that writes the table.
+    if os.environ.get("RUN_COMMIT"):
+        return os.environ["RUN_COMMIT"]
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 else "uncommitted"
 
