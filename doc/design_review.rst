@@ -36,7 +36,8 @@ The table below lists the findings of the first review.
      - fatal
      - Input pair and pseudo-resistors in pfet_01v8_lvt.
      - band_high and function at slow_cold, and the LNA input check in
-       every bench with the LNA. Today band_high is 14,263 Hz (gain 5)
+       the noise, passband, psrr, cmrr, dac_range and stability benches.
+       Today band_high is 14,263 Hz (gain 5)
        and function -0.03 dB at slow_cold, and the input check passes
        at every corner.
    * - R2
@@ -105,7 +106,7 @@ The table below lists the findings of the first review.
      - The datasheet states the linear range at each gain.
      - thd at maximum gain, and the model's THD record from 1 Hz to
        5 kHz at every gain at its stated level. Today thd is
-       -66.2 dB at worst (fast_hot), and D1 adds THD at every gain code. On the extracted VGA the stated range is
+       -66.2 dB at worst (fast_hot), and the row of D1 (thd_gain) holds THD at codes 0 to 4. On the extracted VGA the stated range is
        0.15 Vpp at 0 dB, 0.20 Vpp at 6 dB and 1 Vpp from 12 dB upward,
        and the model holds -40.4 dB at worst at those levels.
    * - R9
@@ -256,10 +257,10 @@ around the release. The table below lists its seven findings.
      - Reverse body bias of the pair from a well at VDD, with W/L 200/2,
        and an operating-point check of the pair's and cascode's
        drain-source margins.
-     - function at fast_hot and the margin check in every bench with
-       the LNA. Today function is 0.19 dB at fast_hot, with a
+     - function at fast_hot and the margin check of the benches with
+       the LNA input check (R1). Today function is 0.19 dB at fast_hot, with a
        pair margin of 98 mV to 126 mV and a cascode margin of 115 mV to
-       362 mV over the nominal runs of every bench with the LNA. The crossing at fast
+       362 mV over the nominal runs of those benches. The crossing at fast
        and hot with 1.71 V holds the LNA's pass band (0.69 Hz).
    * - C6
      - Devices written with m drew one unit's mismatch, four times too
