@@ -340,16 +340,16 @@ def cells_of(names, devices):
 
 
 def placement(devices):
-    analog_p = (single("XMB0_1", "XMB0_2", "XMB1_1", "XMB1_2", "XMB3", "XMB6",
-                       "XMCT_1", "XMCT_2", "XMCT_3", "XMCT_4")
+    analog_p = (single("XMB0_1", "XMB0_2", "XMB1_1", "XMB1_2", "XMB3", "XMB6")
+                + numbered("XMCT_", 4)
                 + [("XMC1", 2), ("XMC2", 2), ("XMC2", 2), ("XMC1", 2)]
                 + interleave(numbered("XMPA", 9), numbered("XMPB", 9))
                 + single("XMCA", "XMCB")
                 + interleave(numbered("XM7A_", 10), numbered("XM7B_", 10)))
-    analog_n = (single("XMB2_1", "XMB4", "XMB5", "XMB2_2",
-                       "XMCM_1", "XMCM_2", "XMCM_3", "XMCM_4", "XMCD_1", "XMCD_2", "XMCD_3", "XMCD_4",
-                       "XMT1A_1", "XMT2A_1", "XMT1B_1", "XMT2B_1", "XMT3_1", "XMT3_2", "XMT3_3",
-                       "XMT2B_2", "XMT1B_2", "XMT2A_2", "XMT1A_2")
+    analog_n = (single("XMB2_1", "XMB4", "XMB5", "XMB2_2")
+                + numbered("XMCM_", 4) + numbered("XMCD_", 4)
+                + single("XMT1A_1", "XMT2A_1", "XMT1B_1", "XMT2B_1", "XMT3_1", "XMT3_2", "XMT3_3",
+                         "XMT2B_2", "XMT1B_2", "XMT2A_2", "XMT1A_2")
                 + INPUT_PAIRS
                 + single("XMNA", "XMNB")
                 + interleave(numbered("XMSA", 7), numbered("XMSB", 7))
